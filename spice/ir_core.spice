@@ -1,0 +1,31 @@
+*------------------------------------------------------------------------------
+* ir_core.spice   INTRA-RUNG DAC, transistor-level top
+*------------------------------------------------------------------------------
+.subckt ir_core c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd vss
+
+* bias and taps
+Xbias  ibias vref pd vtap35 vtap10 nb pb vdd vss  ir_bias
+
+* V-I converter
+Xvi    root vtap10 nb pb vdd vss  ir_vi
+
+* switch drivers and ladder
+Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vdd vss  ir_drivers
+Xlad   sum dump root vdd vss
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
+
+* I-V converter and dump-line buffer
+Xiv    sum vtap35 out nb pb vdd vss  ir_iv
+Xdump  sum dump nb pb vdd vss  ir_dump
+
+* test bus
+Xtbus  out tbus tben vdd vss  ir_tbus
+
+* wire estimates
+* The summing node runs from the ladder to both amplifiers, about 100 um.
+Cw_sum  sum  vss  20f
+Cw_out  out  vss  20f
+.ends ir_core

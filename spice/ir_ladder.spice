@@ -1,0 +1,78 @@
+*------------------------------------------------------------------------------
+* ir_ladder.spice   MOSFET-only R-2R ladder with steering switches
+*------------------------------------------------------------------------------
+* Every unit is the same triode device, sg13_lv_nmos w=7u l=5u (35 um2).
+* W/L of 1.4 keeps the drop from the lines to the root near 0.11 V at tt and
+* within 0.2 V at ss and 85 C with the bcs rppd current of 44.9 uA. The area
+* puts sigma(Vt) at 0.66 mV and sigma(beta) at 0.085 %, 0.16 % of a unit.
+* Each unit is its own instance so that each draws its own mismatch.
+.subckt ir_ladder out dump root vdd vss
++ sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
+
+* series units, root down to n0
+XS7  root vdd n6 vss  sg13_lv_nmos  w=7u  l=5u
+XS6  n6 vdd n5 vss  sg13_lv_nmos  w=7u  l=5u
+XS5  n5 vdd n4 vss  sg13_lv_nmos  w=7u  l=5u
+XS4  n4 vdd n3 vss  sg13_lv_nmos  w=7u  l=5u
+XS3  n3 vdd n2 vss  sg13_lv_nmos  w=7u  l=5u
+XS2  n2 vdd n1 vss  sg13_lv_nmos  w=7u  l=5u
+XS1  n1 vdd n0 vss  sg13_lv_nmos  w=7u  l=5u
+
+* rungs
+XR7  j7 vdd root vss  sg13_lv_nmos  w=7u  l=5u
+XR6  j6 vdd n6 vss  sg13_lv_nmos  w=7u  l=5u
+XR5  j5 vdd n5 vss  sg13_lv_nmos  w=7u  l=5u
+XR4  j4 vdd n4 vss  sg13_lv_nmos  w=7u  l=5u
+XR3  j3 vdd n3 vss  sg13_lv_nmos  w=7u  l=5u
+XR2  j2 vdd n2 vss  sg13_lv_nmos  w=7u  l=5u
+XR1  j1 vdd n1 vss  sg13_lv_nmos  w=7u  l=5u
+XR0  j0 vdd n0 vss  sg13_lv_nmos  w=7u  l=5u
+
+* switches to the output line
+XA7  out sw7 j7 vss  sg13_lv_nmos  w=7u  l=5u
+XA6  out sw6 j6 vss  sg13_lv_nmos  w=7u  l=5u
+XA5  out sw5 j5 vss  sg13_lv_nmos  w=7u  l=5u
+XA4  out sw4 j4 vss  sg13_lv_nmos  w=7u  l=5u
+XA3  out sw3 j3 vss  sg13_lv_nmos  w=7u  l=5u
+XA2  out sw2 j2 vss  sg13_lv_nmos  w=7u  l=5u
+XA1  out sw1 j1 vss  sg13_lv_nmos  w=7u  l=5u
+XA0  out sw0 j0 vss  sg13_lv_nmos  w=7u  l=5u
+
+* switches to the dump line
+XB7  dump swb7 j7 vss  sg13_lv_nmos  w=7u  l=5u
+XB6  dump swb6 j6 vss  sg13_lv_nmos  w=7u  l=5u
+XB5  dump swb5 j5 vss  sg13_lv_nmos  w=7u  l=5u
+XB4  dump swb4 j4 vss  sg13_lv_nmos  w=7u  l=5u
+XB3  dump swb3 j3 vss  sg13_lv_nmos  w=7u  l=5u
+XB2  dump swb2 j2 vss  sg13_lv_nmos  w=7u  l=5u
+XB1  dump swb1 j1 vss  sg13_lv_nmos  w=7u  l=5u
+XB0  dump swb0 j0 vss  sg13_lv_nmos  w=7u  l=5u
+
+* termination, 2R to the dump line
+XT1  t0 vdd n0 vss    sg13_lv_nmos  w=7u  l=5u
+XT0  dump vdd t0 vss  sg13_lv_nmos  w=7u  l=5u
+
+* wire estimates
+* Lines run the length of the 33-unit array, about 300 um of metal with the
+* switch drain taps; the root and each gate line are shorter.
+Cw_out   out  vss  60f
+Cw_dump  dump vss  60f
+Cw_root  root vss  15f
+Cw_sw7   sw7  vss  12f
+Cw_swb7  swb7 vss  12f
+Cw_sw6   sw6  vss  12f
+Cw_swb6  swb6 vss  12f
+Cw_sw5   sw5  vss  12f
+Cw_swb5  swb5 vss  12f
+Cw_sw4   sw4  vss  12f
+Cw_swb4  swb4 vss  12f
+Cw_sw3   sw3  vss  12f
+Cw_swb3  swb3 vss  12f
+Cw_sw2   sw2  vss  12f
+Cw_swb2  swb2 vss  12f
+Cw_sw1   sw1  vss  12f
+Cw_swb1  swb1 vss  12f
+Cw_sw0   sw0  vss  12f
+Cw_swb0  swb0 vss  12f
+.ends ir_ladder

@@ -1,0 +1,17 @@
+*------------------------------------------------------------------------------
+* ir_tbus.spice   transmission gate from the output to the test bus
+*------------------------------------------------------------------------------
+.subckt ir_tbus out tbus tben vdd vss
+
+* enable inverter
+XI1  tenb tben vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XI2  tenb tben vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
+
+* transmission gate
+* Under 700 Ohm across 0.35 to 0.85 V at every corner, so the 1 MOhm bus load
+* costs under 0.2 LSB at full scale. L of 0.2 um keeps the off leakage at
+* ff and 85 C below a nanoampere.
+XTN  tbus tben out vss   sg13_lv_nmos  w=20u  l=0.2u
+XTP  tbus tenb out vdd  sg13_lv_pmos  w=40u  l=0.2u
+
+.ends ir_tbus

@@ -1,0 +1,49 @@
+*------------------------------------------------------------------------------
+* ir_vi.spice   V-I converter sinking the ladder's full-scale current
+*------------------------------------------------------------------------------
+.subckt ir_vi root vtap10 nb pb vdd vss
+
+* tail, 20 uA
+XMT   tail pb   vdd  vdd  sg13_lv_pmos  w=4u   l=2u   m=2
+
+* input pair
+* Inputs sit at 0.1 V, so PMOS inputs keep the pair's drains well above the
+* folding sinks' knee. Wide and long for a low offset on the 0.1 V tap.
+XM1   f1   vtap10 tail tail  sg13_lv_pmos  w=24u  l=2u
+XM2   f2   sr     tail tail  sg13_lv_pmos  w=24u  l=2u
+
+* folding sinks, 20 uA each
+XM3   f1   nb   vss  vss  sg13_lv_nmos  w=2u   l=2u   m=2
+XM4   f2   nb   vss  vss  sg13_lv_nmos  w=2u   l=2u   m=2
+
+* nMOS cascodes
+XM5   d1   ncas f1   vss  sg13_lv_nmos  w=8u   l=1u
+XM6   gf   ncas f2   vss  sg13_lv_nmos  w=8u   l=1u
+
+* PMOS cascoded mirror load
+* Wide-swing form: the mirror gates hang on the cascode's drain, so the
+* mirror devices see equal drain voltages and the 0.1 V tap keeps its value.
+XM7   p1   d1   vdd  vdd  sg13_lv_pmos  w=4u   l=2u
+XM8   p2   d1   vdd  vdd  sg13_lv_pmos  w=4u   l=2u
+XM9   d1   pcas p1   vdd  sg13_lv_pmos  w=8u   l=1u
+XM10  gf   pcas p2   vdd  sg13_lv_pmos  w=8u   l=1u
+
+* cascode biases
+* Each diode has a fraction of its cascodes' W/L, which leaves the device
+* below about 0.15 V of drain-source voltage at every corner.
+XMB1  ncas pb   vdd  vdd  sg13_lv_pmos  w=4u   l=2u
+XMB2  ncas ncas vss  vss  sg13_lv_nmos  w=1.5u l=1u
+XMB3  pcas nb   vss  vss  sg13_lv_nmos  w=2u   l=2u
+XMB4  pcas pcas vdd  vdd  sg13_lv_pmos  w=2u   l=2u
+
+* feedback device and 2.5 kOhm
+* Wide and short so that it still conducts 44.9 uA with 25 mV across it when
+* the root falls to 0.125 V at the slow, low-rppd crossings.
+XMF   root gf   sr   vss  sg13_lv_nmos  w=16u  l=0.5u
+XRV1  sr   rv1  vss  rppd  w=2u  l=9.4u
+XRV2  rv1  vss  vss  rppd  w=2u  l=9.4u
+
+* compensation and wire estimates
+XCC   gf   vss  cap_cmim  w=10u  l=10u
+Cw_sr sr   vss  20f
+.ends ir_vi
