@@ -15,8 +15,13 @@ module ir_ctrl (
     logic [7:0] test_code;
 
     // step counter
-    // The release of test is not synchronised, so that the first tclk edge already counts.
-    // The tester raises test while tclk is low, at least 20 ns before the next rising tclk edge.
+    // Raise test while tclk is low and at least 20 ns before the next rising tclk edge, because its release is not synchronised.
+`ifndef SYNTHESIS
+    // d_cosim holds test low from time zero, so Icarus sees no negedge to clear the counter.
+    // Start it at zero in simulation only, as test low does in silicon.
+    initial steps = 4'd0;
+`endif
+
     always_ff @(posedge tclk or negedge test) begin
         if (!test)
             steps <= 4'd0;
@@ -41,7 +46,10 @@ module ir_ctrl (
     end
 
     // outputs
-    assign tben     = test;
-    assign code_out = test ? test_code : code_in;
+    // Icarus turns a plain port-to-port assign into an alias whose changes d_cosim never sees.
+    always_comb begin
+        tben     = test;
+        code_out = test ? test_code : code_in;
+    end
 
 endmodule

@@ -7,7 +7,7 @@
 Xbias  ibias vref pd vtap35 vtap10 nb pb vdd vss  ir_bias
 
 * V-I converter
-Xvi    root vtap10 nb pb vdd vss  ir_vi
+Xvi    root sr sr vtap10 nb pb vdd vss  ir_vi
 
 * switch drivers and ladder
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
@@ -18,8 +18,8 @@ Xlad   sum dump root vdd vss
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
 
 * I-V converter and dump-line buffer
-Xiv    sum vtap35 out nb pb vdd vss  ir_iv
-Xdump  sum dump nb pb vdd vss  ir_dump
+Xiv    sum sum vtap35 out nb pb vdd vss  ir_iv
+Xdump  sum dump dump nb pb vdd vss  ir_dump
 
 * test bus
 Xtbus  out tbus tben vdd vss  ir_tbus

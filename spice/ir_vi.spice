@@ -1,7 +1,9 @@
 *------------------------------------------------------------------------------
 * ir_vi.spice   V-I converter sinking the ladder's full-scale current
 *------------------------------------------------------------------------------
-.subckt ir_vi root vtap10 nb pb vdd vss
+.subckt ir_vi root fbin sr vtap10 nb pb vdd vss
+* fbin is the op-amp's sense input, tied to sr at the top level; the loop
+* bench opens the loop there.
 
 * tail, 20 uA
 XMT   tail pb   vdd  vdd  sg13_lv_pmos  w=4u   l=2u   m=2
@@ -10,7 +12,7 @@ XMT   tail pb   vdd  vdd  sg13_lv_pmos  w=4u   l=2u   m=2
 * Inputs sit at 0.1 V, so PMOS inputs keep the pair's drains well above the
 * folding sinks' knee. Wide and long for a low offset on the 0.1 V tap.
 XM1   f1   vtap10 tail tail  sg13_lv_pmos  w=24u  l=2u
-XM2   f2   sr     tail tail  sg13_lv_pmos  w=24u  l=2u
+XM2   f2   fbin   tail tail  sg13_lv_pmos  w=24u  l=2u
 
 * folding sinks, 20 uA each
 XM3   f1   nb   vss  vss  sg13_lv_nmos  w=2u   l=2u   m=2
