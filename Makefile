@@ -1,0 +1,38 @@
+#------------------------------------------------------------------------------
+# Makefile   INTRA-RUNG build, main run and tests
+#------------------------------------------------------------------------------
+PYTHON  ?= /usr/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl tx test unit signoff pending clean
+
+# whole-circuit transient at typical
+all: tx
+
+rtl: build/rtl/ir_ctrl.vvp
+
+build/rtl/ir_ctrl.vvp: rtl/ir_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+	yosys -q -p "read_slang $<; synth -top ir_ctrl; check -assert" > build/rtl/synth.log
+
+tx: rtl
+	signoff sim signoff/intra_rung.toml tx --corner tt
+
+# what CI runs
+test: rtl unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

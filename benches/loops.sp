@@ -1,0 +1,148 @@
+ir_core loop gains by Tian's method
+*------------------------------------------------------------------------------
+* loops.sp   V-I, I-V and dump-line phase margins at codes 0, 128, 255
+*------------------------------------------------------------------------------
+.param msb=0 lsbs=0 ten=0
+.param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0
+
+* supplies and references
+Vdd   vdd  0  {vdd}
+Vref  vrs  0  0.6
+Rref  vrs  vref  1k
+Ib    0    ibias  10u
+Rib   ibias 0  1meg
+Cib   ibias 0  1p
+Vpd   pds  0  0
+Rpd   pds  pd    200
+Vten  tens 0  {ten*vdd}
+Rten  tens tben  200
+V7    s7   0  {msb*vdd}
+V6    s6   0  {lsbs*vdd}
+R7    s7   c7  200
+R6    s6   c6  200
+R5    s6   c5  200
+R4    s6   c4  200
+R3    s6   c3  200
+R2    s6   c2  200
+R1    s6   c1  200
+R0    s6   c0  200
+
+* core, opened at the three sense inputs
+* The wiring is that of ir_core, with each loop's sense input split from the
+* node it senses so that a probe can sit between them.
+Xbias  ibias vref pd vtap35 vtap10 nb pb vdd 0  ir_bias
+Xvi    root vif sr vtap10 nb pb vdd 0  ir_vi
+Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vdd 0  ir_drivers
+Xlad   sum dump root vdd 0
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
+Xiv    ivn sum vtap35 out nb pb vdd 0  ir_iv
+Xdump  sum dps dump nb pb vdd 0  ir_dump
+Xtbus  out tbus tben vdd 0  ir_tbus
+Cw_sum sum  0  20f
+Cw_out out  0  20f
+
+* probes
+Vpvi  sr   vif  dc 0  ac {avi}
+Ipvi  0    sr   dc 0  ac {bvi}
+Vpiv  sum  ivn  dc 0  ac {aiv}
+Ipiv  0    sum  dc 0  ac {biv}
+Vpdp  dump dps  dc 0  ac {adp}
+Ipdp  0    dump dc 0  ac {bdp}
+
+* loads
+Cout  out  0  2p
+Ctb   tbus 0  10p
+Rtb   tbus 0  1meg
+
+.control
+set num_threads=1
+let const.pmin = vector(3) + 999
+let const.bad = 0
+
+foreach code 0 128 255
+  foreach bus 0 1
+    alterparam ten = $bus
+    if $code eq 0
+      alterparam msb = 0
+      alterparam lsbs = 0
+    end
+    if $code eq 128
+      alterparam msb = 1
+      alterparam lsbs = 0
+    end
+    if $code eq 255
+      alterparam msb = 1
+      alterparam lsbs = 1
+    end
+
+    foreach loop 0 1 2
+      * names of the probe and its nodes
+      if $loop eq 0
+        set name = vi
+        set xn = sr
+        set yn = vif
+      end
+      if $loop eq 1
+        set name = iv
+        set xn = sum
+        set yn = ivn
+      end
+      if $loop eq 2
+        set name = dp
+        set xn = dump
+        set yn = dps
+      end
+
+      * voltage injection
+      alterparam a$name = 1
+      alterparam b$name = 0
+      reset
+      ac dec 20 10 10g
+      let tv = -v($xn) / v($yn)
+      set first = $curplot
+
+      * current injection
+      alterparam a$name = 0
+      alterparam b$name = 1
+      reset
+      ac dec 20 10 10g
+      alterparam b$name = 0
+      let ip = i(vp$name)
+      let ti = (1 + ip) / ip
+      let tv = {$first}.tv
+      let loopgain = (tv * ti - 1) / (tv + ti + 2)
+      let gdb = db(loopgain)
+      let phd = 180 / pi * cph(loopgain)
+
+      * crossover
+      let fc = -1
+      meas ac fc when gdb=0 fall=1
+      if (fc gt 0) and (gdb[0] gt 20)
+        meas ac phc find phd when gdb=0 fall=1
+        let pm = 180 + phc
+        echo "loop $name code $code bus $bus: crossover $&fc Hz, margin $&pm deg"
+        if pm lt const.pmin[$loop]
+          let const.pmin[$loop] = pm
+        end
+      else
+        echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing"
+        let const.bad = 1
+      end
+    end
+  end
+end
+
+* a missing loop leaves no figure
+if const.bad eq 0
+  let vi_pm_deg = const.pmin[0]
+  let iv_pm_deg = const.pmin[1]
+  let dump_pm_deg = const.pmin[2]
+  echo "vi_pm_deg = $&vi_pm_deg"
+  echo "iv_pm_deg = $&iv_pm_deg"
+  echo "dump_pm_deg = $&dump_pm_deg"
+end
+.endc
+.end
