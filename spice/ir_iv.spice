@@ -1,7 +1,9 @@
 *------------------------------------------------------------------------------
 * ir_iv.spice   I-V converter for the ladder output line
 *------------------------------------------------------------------------------
-.subckt ir_iv sum vtap35 out nb pb vdd vss
+.subckt ir_iv inn fb vtap35 out nb pb vdd vss
+* inn is the op-amp's input and fb the feedback network's end; both meet at
+* the summing node at the top level, and the loop bench opens them there.
 
 * internal PMOS line
 * The second-stage load needs a lower overdrive than pb gives, because out
@@ -19,9 +21,10 @@ XMPU  pl    en    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u
 
 * input pair and tail, 80 uA
 * The pair is wide so that its source stays near 0.81 V at ss and -40 C,
-* leaving the tail copy 0.27 V at vdd=1.08 V. Fingers are kept at 10 um.
+* leaving the tail copy 0.27 V at vdd=1.08 V. Fingers are kept at 10 um,
+* since the models give single fingers wider than that far too little current.
 XMT   tail  pb      vdd   vdd   sg13_lv_pmos  w=4u   l=2u    m=8
-XM1   x1    sum     tail  tail  sg13_lv_pmos  w=10u  l=0.5u  m=16
+XM1   x1    inn     tail  tail  sg13_lv_pmos  w=10u  l=0.5u  m=16
 XM2   x     vtap35  tail  tail  sg13_lv_pmos  w=10u  l=0.5u  m=16
 XM3   x1    x1      vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=2
 XM4   x     x1      vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=2
@@ -40,7 +43,7 @@ XRF1  out   f1    vss   rppd  w=2u  l=19.1u
 XRF2  f1    f2    vss   rppd  w=2u  l=19.1u
 XRF3  f2    f3    vss   rppd  w=2u  l=19.1u
 XRF4  f3    f4    vss   rppd  w=2u  l=19.1u
-XRF5  f4    sum   vss   rppd  w=2u  l=19.1u
-XCF   out   sum   cap_cmim  w=31.5u  l=31.5u
+XRF5  f4    fb    vss   rppd  w=2u  l=19.1u
+XCF   out   fb    cap_cmim  w=31.5u  l=31.5u
 
 .ends ir_iv

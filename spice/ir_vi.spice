@@ -34,7 +34,7 @@ XM10  gf   pcas p2   vdd  sg13_lv_pmos  w=8u   l=1u
 * Each diode has a fraction of its cascodes' W/L, which leaves the device
 * below about 0.15 V of drain-source voltage at every corner.
 XMB1  ncas pb   vdd  vdd  sg13_lv_pmos  w=4u   l=2u
-XMB2  ncas ncas vss  vss  sg13_lv_nmos  w=1.5u l=1u
+XMB2  ncas ncas vss  vss  sg13_lv_nmos  w=1u   l=1.5u
 XMB3  pcas nb   vss  vss  sg13_lv_nmos  w=2u   l=2u
 XMB4  pcas pcas vdd  vdd  sg13_lv_pmos  w=2u   l=2u
 
@@ -42,10 +42,11 @@ XMB4  pcas pcas vdd  vdd  sg13_lv_pmos  w=2u   l=2u
 * Wide and short so that it still conducts 44.9 uA with 25 mV across it when
 * the root falls to 0.125 V at the slow, low-rppd crossings.
 XMF   root gf   sr   vss  sg13_lv_nmos  w=16u  l=0.5u
-XRV1  sr   rv1  vss  rppd  w=2u  l=9.4u
-XRV2  rv1  vss  vss  rppd  w=2u  l=9.4u
+* The resistor is the same rppd unit as each fifth of the I-V feedback
+* resistor, so full scale tracks the rppd corner.
+XRV   sr   vss  vss  rppd  w=2u  l=19.1u
 
 * compensation and wire estimates
-XCC   gf   vss  cap_cmim  w=10u  l=10u
+XCC   gf   vss  cap_cmim  w=16u  l=16u
 Cw_sr sr   vss  20f
 .ends ir_vi
