@@ -30,12 +30,12 @@ R0    s6   c0  200
 * core, opened at the three sense inputs
 * The wiring is that of ir_core, with each loop's sense input split from the
 * node it senses so that a probe can sit between them.
-Xbias  ibias vref pd vtap35 vtap10 nb pb vdd 0  ir_bias
+Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
 Xvi    root vif sr vtap10 nb pb vdd 0  ir_vi
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vdd 0  ir_drivers
-Xlad   sum dump root vdd 0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vg 0  ir_drivers
+Xlad   sum dump root vg 0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
 Xiv    ivn sum vtap35 out nb pb vdd 0  ir_iv
@@ -59,8 +59,10 @@ Rtb   tbus 0  1meg
 
 .control
 set num_threads=1
-let const.pmin = vector(3) + 999
-let const.bad = 0
+set pm0 = 999
+set pm1 = 999
+set pm2 = 999
+set bad = 0
 
 foreach code 0 128 255
   foreach bus 0 1
@@ -124,25 +126,34 @@ foreach code 0 128 255
         meas ac phc find phd when gdb=0 fall=1
         let pm = 180 + phc
         echo "loop $name code $code bus $bus: crossover $&fc Hz, margin $&pm deg"
-        if pm lt const.pmin[$loop]
-          let const.pmin[$loop] = pm
+        if $loop eq 0
+          if pm lt $pm0
+            set pm0 = "$&pm"
+          end
+        end
+        if $loop eq 1
+          if pm lt $pm1
+            set pm1 = "$&pm"
+          end
+        end
+        if $loop eq 2
+          if pm lt $pm2
+            set pm2 = "$&pm"
+          end
         end
       else
         echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing"
-        let const.bad = 1
+        set bad = 1
       end
     end
   end
 end
 
 * a missing loop leaves no figure
-if const.bad eq 0
-  let vi_pm_deg = const.pmin[0]
-  let iv_pm_deg = const.pmin[1]
-  let dump_pm_deg = const.pmin[2]
-  echo "vi_pm_deg = $&vi_pm_deg"
-  echo "iv_pm_deg = $&iv_pm_deg"
-  echo "dump_pm_deg = $&dump_pm_deg"
+if $bad eq 0
+  echo "vi_pm_deg = $pm0"
+  echo "iv_pm_deg = $pm1"
+  echo "dump_pm_deg = $pm2"
 end
 .endc
 .end

@@ -47,7 +47,7 @@ Rtb   tbus 0  1meg
 
 .control
 set num_threads=1
-save v(out) v(xdut.xvi.sr)
+save v(out) v(xdut.sr)
 tran 0.2n 8.2u 0 0.5n
 
 * levels
@@ -56,7 +56,7 @@ tran 0.2n 8.2u 0 0.5n
 let edges = vector(12) * 600n + 1u
 let t     = time
 let vout  = v(out)
-let sr    = v(xdut.xvi.sr)
+let sr    = v(xdut.sr)
 meas tran v0   find v(out) at=990n
 meas tran v255 find v(out) at=1590n
 let lsb  = (v255 - v0) / 255

@@ -199,10 +199,12 @@ end
 
 * validity
 * A dead converter or a bus that stays open gives no figure: the bus must span
-* the same range as out, and must be off while test is low.
+* the same range as out, and must stay well below out's 0.35 V floor while
+* test is low. Junction leakage into the 1 MOhm load alone reaches about
+* 50 mV at ff and 85 C, so the bound is 100 mV.
 if lsb > 1.5m
   if tlsb > 1.5m
-    if tbus_off_mv < 20
+    if tbus_off_mv < 100
       echo "worst_lsb = $&worst_lsb"
       echo "normal_lsb = $&normal_lsb"
       echo "test_lsb = $&test_lsb"

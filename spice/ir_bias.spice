@@ -5,7 +5,7 @@
 * diode (w=2u l=2u at 10 uA). pb is the gate line of a PMOS diode (w=4u l=2u)
 * carrying one 10 uA copy. In power-down both lines go to their rail, which
 * turns every mirror in the core off, and the divider is cut at its foot.
-.subckt ir_bias ibias vref pd vtap35 vtap10 nb pb vdd vss
+.subckt ir_bias ibias vref pd vtap35 vtap10 nb pb vg vdd vss
 
 * power-down buffers
 XPI1  pdb pd  vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
@@ -42,6 +42,14 @@ XRD1  vtap10 d1   vss  rppd  w=1u  l=38u
 XRD0  d1    foot  vss  rppd  w=1u  l=38u
 * foot switch, about 50 Ohm, so its share of the 0.1 V tap stays under 0.3 %
 XMFT  foot  pdb vss vss  sg13_lv_nmos  w=10u  l=0.13u
+
+* gated gate rail
+* The ladder's gates and its drivers run from vg, which is vdd while active,
+* so every conducting unit still sees one gate voltage. In power-down vg is
+* cut and grounded: 1200 um2 of thin gate oxide at vdd would otherwise leak
+* 4 uA at ff and 85 C. L of 0.3 um keeps the header's own leakage small.
+XMH   vg   pdi  vdd  vdd  sg13_lv_pmos  w=10u  l=0.3u  m=10
+XMG   vg   pdi  vss  vss  sg13_lv_nmos  w=1u   l=0.13u
 
 * tap decoupling
 XC35  vtap35 vss  cap_cmim  w=18u  l=18u

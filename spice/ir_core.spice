@@ -4,16 +4,16 @@
 .subckt ir_core c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd vss
 
 * bias and taps
-Xbias  ibias vref pd vtap35 vtap10 nb pb vdd vss  ir_bias
+Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd vss  ir_bias
 
 * V-I converter
 Xvi    root sr sr vtap10 nb pb vdd vss  ir_vi
 
-* switch drivers and ladder
+* switch drivers and ladder, on the gated gate rail
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vdd vss  ir_drivers
-Xlad   sum dump root vdd vss
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vg vss  ir_drivers
+Xlad   sum dump root vg vss
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
 

@@ -53,6 +53,29 @@ XB0  dump swb0 j0 vss  sg13_lv_nmos  w=7u  l=5u
 XT1  t0 vdd n0 vss    sg13_lv_nmos  w=7u  l=5u
 XT0  dump vdd t0 vss  sg13_lv_nmos  w=7u  l=5u
 
+* charge dummies
+* A switch that turns off leaves half its channel charge on its line, and one
+* that turns on takes it from there. A half-width device with its ends shorted
+* to the line, gated by the partner switch's signal, returns that charge on the
+* same edge, so neither line is kicked by the code change. They carry no
+* current and take no part in the division.
+XDA7 out swb7 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA6 out swb6 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA5 out swb5 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA4 out swb4 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA3 out swb3 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA2 out swb2 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA1 out swb1 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDA0 out swb0 out vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB7 dump sw7 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB6 dump sw6 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB5 dump sw5 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB4 dump sw4 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB3 dump sw3 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB2 dump sw2 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB1 dump sw1 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+XDB0 dump sw0 dump vss  sg13_lv_nmos  w=3.5u  l=5u
+
 * wire estimates
 * Lines run the length of the 33-unit array, about 300 um of metal with the
 * switch drain taps; the root and each gate line are shorter.

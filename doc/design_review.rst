@@ -1,0 +1,146 @@
+==========================
+INTRA-RUNG design review
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+is a failing case that they worked through by hand. The table gives its severity, what was done
+and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The dump OTA output cannot reach the PMOS source gate voltage at ff and 85 C, and the same
+       device cannot pass 50 uA at ss, -40 C and 1.08 V.
+     - high
+     - The OTA drives an nMOS device, so its output sits at an nMOS gate voltage at every corner.
+       In the built cell that device is the dump line's sink and the PMOS source is fixed (see 3.1).
+     - line_match and dump_phase_margin at all five corners
+   * - R2
+     - One gain stage leaves a code-dependent line offset of 0.25 to 0.6 mV.
+     - high
+     - Two stages, with the output sink made of the OTA mirror's own unit so that the OTA output
+       sits at the mirror's diode voltage.
+     - line_match at all five corners
+   * - R3
+     - A 0.5 mV (3 sigma) dump offset fails INL in most mismatch seeds.
+     - high
+     - 2000 um2 input devices with the n-well tied to the pair's source. The mirror is limited to
+       64 um2 per device, because a larger one puts its pole below the loop's crossover, so the
+       offset budget is not met by sizing alone (see 3.2).
+     - inl_mismatch, dnl_mismatch
+   * - R4
+     - The slow, low-rppd crossings can pull the root to the 0.1 V node.
+     - high
+     - Unit W/L of 1.4 (w=7u l=5u); the root stays above 0.16 V at ss_hot_rlow. The feedback device
+       has W/L of 32 and may run in triode.
+     - full_scale, inl, convert at ss_cold_rlow and ss_hot_rlow
+   * - R5
+     - Rf Cf at ss_cold gives 204 to 227 ns of settling with Cf of 2 pF.
+     - medium
+     - Cf is 1.49 pF (cmim 31.5 um square).
+     - settling at ss_cold
+   * - R6
+     - The rung gates load the summing node with about 12 pF behind 6 kOhm at code 255.
+     - high
+     - I-V op-amp of about 340 uA and 150 MHz; settling is measured at code 255 both ways.
+     - settling
+   * - R7
+     - Switch charge kicks the root, and the V-I loop was budgeted only for wake-up.
+     - medium
+     - V-I compensation sized for about 60 degrees; the settle bench prints the source node's
+       recovery to 0.1 %.
+     - settle bench, vi_recover_ns
+   * - R8
+     - The dump OTA's input pair adds a few pF to the summing node.
+     - medium
+     - Bootstrapped n-well; every loop bench holds the real OTA.
+     - iv_phase_margin
+   * - R9
+     - The bias source stays on in power-down and charges the pin through 1 MOhm.
+     - low
+     - Superseded by case C6: the source is off in power-down and the pin is held at vss.
+     - wake, sleep_current
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification, with no simulation, raised six more cases.
+Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 33 22
+
+   * - ID
+     - Case
+     - Outcome
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A capacitance-only extraction hides wire resistance in the legs and lines, worth up to
+       0.64 LSB of DNL at code 128.
+     - not built yet
+     - The ladder is not drawn yet. Its extraction must include wire, via and contact resistance
+       of the legs, links and both lines, with the dump buffer's sense point where it is drawn
+       (the dsense pin exists for that).
+     - listed in signoff/pending
+   * - C2
+     - The corner of least ladder drop (ff, -40 C, 1.32 V, wcs rppd) is never run, where a line
+       offset costs most INL.
+     - held
+     - The project's configuration intra_rung_crossings runs the dc bench there, with 30 mismatch
+       samples.
+     - intra_rung_crossings rows
+   * - C3
+     - Settling is measured only at the full-scale step, where the line conductance is least.
+     - held
+     - The settle bench takes all twelve steps among codes 0, 85, 170 and 255 and reports the
+       worst in settle_ns.
+     - settling
+   * - C4
+     - No row reads the test bus, so a swapped enable ships.
+     - held
+     - The tx bench adds the tester sequence on tbus, with its 10 pF and 1 MOhm, folds its errors
+       into worst_lsb, and gives no figure when tbus follows out while test is low.
+     - convert_typical, convert
+   * - C5
+     - A two-flop synchroniser on the reset release swallows the first two tester edges.
+     - held
+     - The synchroniser is dropped. test must rise while tclk is low, at least 20 ns before the
+       next rising edge, and the first edge shows code 1.
+     - tx (tbus sequence); the ctrl bench is not built yet
+   * - C6
+     - Power-down still draws the 10 uA bias, which the sleep row does not count.
+     - held
+     - The bias source is off while pd is high, the pin is pulled to vss, and sleep_ua counts the
+       ibias and vref pin currents. The wake bench starts with the pin discharged.
+     - sleep_current, wake
+
+3. Changes found in design
+==========================
+
+3.1 Dump-line buffer topology
+-----------------------------
+
+The plan's buffer (OTA, nMOS device, PMOS mirror onto the dump line) was built first. Its loop
+has two integrating nodes and a non-inverting output path, so no Miller capacitor fits. A zero
+at the OTA output made it stable, but after a full-scale step the lines stayed 113 mV apart at
+150 ns and took up to 2 us to meet. The built buffer drives an nMOS sink on the dump line
+against a fixed PMOS source, an inverting stage that takes a Miller capacitor.
+
+3.2 Offset against speed
+------------------------
+
+The dump OTA's mirror sets both its input-referred offset and the pole that limits the loop.
+At 64 um2 per mirror device the offset is about 0.18 mV sigma, against the plan's 0.08 mV.
+This is the design's main open risk and is tracked by the mismatch rows.
