@@ -41,7 +41,8 @@ R0    s0 c0  200
 
 * solver
 * Each code flips a chain of driver gates, which Newton rarely crosses in one
-* step; the 100 GOhm shunts (3.5 pA at 0.35 V) let gmin stepping finish fast.
+* step; 1 GOhm shunts on every node (0.35 nA at the lines, 0.2 % of an LSB)
+* let the gmin-stepping fallback finish at every corner and sample.
 
 * device and loads
 Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd 0  ir_core
@@ -49,7 +50,7 @@ Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
-.option rshunt=1e11
+.option rshunt=1e9
 
 .control
 set num_threads=1

@@ -31,6 +31,6 @@ XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=13
 XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=18
 
 * compensation
-XCC  o    cz     cap_cmim   w=100u l=100u
+XCC  o    cz     cap_cmim   w=90u  l=90u
 XRZ  cz   dump   vss  rppd  w=1u   l=10u
 .ends ir_dump
