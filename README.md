@@ -21,7 +21,40 @@ and an I-V converter turns the output line's current into 0.35 V plus 1.953 mV p
 
 ## Results
 
-RESULTS_TABLE
+The table below gives each row of the sign-off limits with its worst figure over the five corners (tt,
+ss_cold, ss_cold_rlow, ss_hot_rlow, ff_hot) and the corner where it falls. Every figure comes from the
+transistor schematic, in `signoff run signoff/intra_rung.toml` on commit 2fe3938 (2026-12-24); the
+least-drop rows come from `signoff run signoff/intra_rung_crossings.toml` on the same commit. Rows
+that miss stand in signoff/pending with their reason.
+
+| Row                | Limit        | Worst figure        | Corner        | Status  |
+|--------------------|--------------|---------------------|---------------|---------|
+| dnl                | 0.8 LSB      | 2.39 LSB            | ff_hot        | missed (0.20 to 0.40 elsewhere) |
+| dnl_mismatch       | 0.8 LSB      | 0.93 LSB            | tt, 30 samples | missed |
+| inl                | 1.0 LSB      | 1.60 LSB            | ff_hot        | missed (0.31 to 0.51 elsewhere) |
+| inl_mismatch       | 1.0 LSB      | 1.47 LSB            | tt, 30 samples | missed |
+| monotonic          | 0 codes      | 0                   | all           | met     |
+| line_match         | 0.2 mV       | 0.75 mV             | ff_hot        | missed  |
+| zero_scale         | 0.34-0.36 V  | 0.3454 V            | ff_hot        | met     |
+| full_scale         | 0.825-0.875 V | 0.8327 V           | ss_hot_rlow   | met     |
+| settling           | 200 ns       | 443 ns              | ff_hot        | missed  |
+| wake               | 1.5 us       | 0.68 us             | ss_hot_rlow   | met     |
+| active_current     | 600 uA       | 582.7 uA            | tt            | met     |
+| sleep_current      | 1 uA         | 0.21 uA             | ff_hot        | met     |
+| vi_phase_margin    | 50 deg       | 60.9 deg            | ss_cold       | met     |
+| iv_phase_margin    | 50 deg       | 64.9 deg            | ff_hot        | met     |
+| dump_phase_margin  | 50 deg       | 48.5 deg            | ff_hot        | missed  |
+| convert_typical    | 1.5 LSB      | 1.20 LSB            | tt            | met     |
+| convert            | 1.5 LSB      | 2.54 LSB            | ss_hot_rlow   | missed (met at tt, ss_cold, ss_cold_rlow) |
+| inl_stretch        | 0.5 LSB      | 1.60 LSB            | ff_hot        | stretch, missed |
+| wake_stretch       | 0.5 us       | 0.68 us             | ss_hot_rlow   | stretch, missed |
+| dnl_least_drop     | 0.8 LSB      | 1.24 LSB            | ff_cold_rhigh | missed  |
+| inl_least_drop     | 1.0 LSB      | 1.003 LSB           | ff_cold_rhigh | missed  |
+| line_match_least_drop | 0.2 mV    | 0.34 mV             | ff_cold_rhigh | missed  |
+| sfdr, model_match  |              | not built           |               | pending |
+| ctrl and flow rows |              | not built           |               | pending |
+
+The least-drop mismatch rows gave no figure: one of their 30 samples fails its dc operating point.
 
 ## Set-up
 
