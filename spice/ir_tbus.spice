@@ -8,9 +8,9 @@ XI1  tenb tben vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XI2  tenb tben vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
 
 * transmission gate
-* Under 700 Ohm across 0.35 to 0.85 V at every corner, so the 1 MOhm bus load
-* costs under 0.2 LSB at full scale. L of 0.2 um keeps the off leakage at
-* ff and 85 C below a nanoampere.
+* Under 700 Ohm across 0.35 to 0.85 V at every corner. When open, its
+* junctions still leak about 50 nA into the bus at ff and 85 C, which holds
+* an idle 1 MOhm load near 45 mV.
 XTN  tg   tben out vss  sg13_lv_nmos  w=20u  l=0.2u
 XTP  tg   tenb out vdd  sg13_lv_pmos  w=40u  l=0.2u
 

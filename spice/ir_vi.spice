@@ -39,8 +39,9 @@ XMB3  pcas nb   vss  vss  sg13_lv_nmos  w=2u   l=2u
 XMB4  pcas pcas vdd  vdd  sg13_lv_pmos  w=2u   l=2u
 
 * feedback device and 2.5 kOhm
-* Wide and short so that it still conducts 44.9 uA with 25 mV across it when
-* the root falls to 0.125 V at the slow, low-rppd crossings.
+* W/L of 32 keeps its gate above 0.37 V at ff and 85 C, where the output-side
+* cascode still has room, and lets it pass full scale near triode; the root
+* stays above 0.16 V at every corner.
 XMF   root gf   sr   vss  sg13_lv_nmos  w=16u  l=0.5u
 * The resistor is the same rppd unit as each fifth of the I-V feedback
 * resistor, so full scale tracks the rppd corner.
