@@ -58,7 +58,7 @@ let pin_pd = maximum(v(ibias) * seld)
 let tr  = 7u
 let sel = (t gt tr) * (t lt 11u)
 let late = maximum(sel * (abs(vout - vmid) gt lsb / 2) * t)
-let wake_us = (late - tr) * 1e6
+let wake_us = (late - tr) * (late gt tr) * 1e6
 
 * validity
 * The window must end settled, and power-down must have been real.
