@@ -76,6 +76,45 @@ XDB2 dump sw2 dump vss  sg13_lv_nmos  w=3.5u  l=5u
 XDB1 dump sw1 dump vss  sg13_lv_nmos  w=3.5u  l=5u
 XDB0 dump sw0 dump vss  sg13_lv_nmos  w=3.5u  l=5u
 
+* leakage cancellation
+* Every conducting unit tunnels gate current from vg into the ladder, and
+* each bit routed to the output line loses a nearly fixed share of it. Two
+* units with their ends tied form the replica, whose gate current sets the
+* diode, and each leg's copy draws that bit's measured loss from the line that
+* the leg itself is on, so it keeps its bias through every code change.
+XL1  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
+XL2  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
+XLP  rep vss rd  rep  sg13_lv_pmos  w=2u  l=1u
+XLD  rd  rd  vss vss  sg13_lv_nmos  w=2u  l=8u
+
+* copies, in the ratio of each bit's loss to the replica current
+XK7  k7 rd  vss vss  sg13_lv_nmos  w=1.45u  l=8u
+XK6  k6 rd  vss vss  sg13_lv_nmos  w=1.45u  l=8u
+XK5  k5 rd  vss vss  sg13_lv_nmos  w=1.36u  l=8u
+XK4  k4 rd  vss vss  sg13_lv_nmos  w=1.30u  l=8u
+XK3  k3 rd  vss vss  sg13_lv_nmos  w=1.24u  l=8u
+XK2  k2 rd  vss vss  sg13_lv_nmos  w=1.18u  l=8u
+XK1  k1 rd  vss vss  sg13_lv_nmos  w=1.10u  l=8u
+XK0  k0 rd  vss vss  sg13_lv_nmos  w=0.99u  l=8u
+
+* copy steering, gated as the leg's own switches
+XKA7 out sw7 k7 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA6 out sw6 k6 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA5 out sw5 k5 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA4 out sw4 k4 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA3 out sw3 k3 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA2 out sw2 k2 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA1 out sw1 k1 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKA0 out sw0 k0 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB7 dump swb7 k7 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB6 dump swb6 k6 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB5 dump swb5 k5 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB4 dump swb4 k4 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB3 dump swb3 k3 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB2 dump swb2 k2 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB1 dump swb1 k1 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XKB0 dump swb0 k0 vss  sg13_lv_nmos  w=0.5u  l=0.5u
+
 * wire estimates
 * Lines run the length of the 33-unit array, about 300 um of metal with the
 * switch drain taps; the root and each gate line are shorter.
