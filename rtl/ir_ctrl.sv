@@ -16,12 +16,6 @@ module ir_ctrl (
 
     // step counter
     // Raise test while tclk is low and at least 20 ns before the next rising tclk edge, because its release is not synchronised.
-`ifndef SYNTHESIS
-    // d_cosim holds test low from time zero, so Icarus sees no negedge to clear the counter.
-    // Start it at zero in simulation only, as test low does in silicon.
-    initial steps = 4'd0;
-`endif
-
     always_ff @(posedge tclk or negedge test) begin
         if (!test)
             steps <= 4'd0;
