@@ -17,11 +17,12 @@ Rpd   pds  pd    200
 
 * tester pins
 * The counter has no initial value, and Icarus sees no edge on a level held
-* from time zero, so test is pulsed high from 10 ns to 30 ns to clear it, as
-* a tester does before a run. test rises again at 9010 ns with tclk low; nine
+* from time zero, so a 1 ns pulse on test at 10 ns clears it. The pulse is
+* kept short because it also closes the bus switch, and the 10 pF bus keeps
+* its charge for about 10 us. test rises again at 9010 ns with tclk low; nine
 * tclk edges follow at 4 MHz from 9250 ns, and the controller shows 0, 1, 2,
 * 4 ... 128, 255 on tbus.
-Vtest stest 0  pwl(0 0  9.5n 0  10.5n {vdd}  29.5n {vdd}  30.5n 0  9009.5n 0  9010.5n {vdd})
+Vtest stest 0  pwl(0 0  9.5n 0  10n {vdd}  10.5n {vdd}  11n 0  9009.5n 0  9010.5n {vdd})
 Vtclk stclk 0  pulse(0 {vdd} 9249.5n 1n 1n 124n 250n 9)
 Rtest stest test  200
 Rtclk stclk tclk  200
