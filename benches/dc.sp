@@ -19,17 +19,20 @@ Vten  tens 0  0
 Rten  tens tben  200
 
 * code pins
-* Each bit source follows the swept code, so one dc sweep walks all 256
-* codes with every pin still driven through 200 Ohm.
-Vcode code 0  0
-B7    s7 0  V = {vdd}*(floor(v(code)/128 + 1e-3) - 2*floor(v(code)/256 + 1e-3))
-B6    s6 0  V = {vdd}*(floor(v(code)/64  + 1e-3) - 2*floor(v(code)/128 + 1e-3))
-B5    s5 0  V = {vdd}*(floor(v(code)/32  + 1e-3) - 2*floor(v(code)/64  + 1e-3))
-B4    s4 0  V = {vdd}*(floor(v(code)/16  + 1e-3) - 2*floor(v(code)/32  + 1e-3))
-B3    s3 0  V = {vdd}*(floor(v(code)/8   + 1e-3) - 2*floor(v(code)/16  + 1e-3))
-B2    s2 0  V = {vdd}*(floor(v(code)/4   + 1e-3) - 2*floor(v(code)/8   + 1e-3))
-B1    s1 0  V = {vdd}*(floor(v(code)/2   + 1e-3) - 2*floor(v(code)/4   + 1e-3))
-B0    s0 0  V = {vdd}*(floor(v(code)     + 1e-3) - 2*floor(v(code)/2   + 1e-3))
+* The sweep walks the 256 codes in Gray order, so each step flips one driver
+* and Newton mostly converges from the point before. A binary count flips up
+* to eight drivers at a carry, and at the slow corners every such point fell
+* back to gmin stepping; at ss, -40 C and 1.08 V about half of the single
+* flips still do. Each bit source gives bit b of step XOR step/2.
+Vstep step 0  0
+B7    s7 0  V = {vdd}*abs((floor(v(step)/128 + 1e-3) - 2*floor(v(step)/256 + 1e-3)) - (floor(v(step)/256 + 1e-3) - 2*floor(v(step)/512 + 1e-3)))
+B6    s6 0  V = {vdd}*abs((floor(v(step)/64 + 1e-3) - 2*floor(v(step)/128 + 1e-3)) - (floor(v(step)/128 + 1e-3) - 2*floor(v(step)/256 + 1e-3)))
+B5    s5 0  V = {vdd}*abs((floor(v(step)/32 + 1e-3) - 2*floor(v(step)/64 + 1e-3)) - (floor(v(step)/64 + 1e-3) - 2*floor(v(step)/128 + 1e-3)))
+B4    s4 0  V = {vdd}*abs((floor(v(step)/16 + 1e-3) - 2*floor(v(step)/32 + 1e-3)) - (floor(v(step)/32 + 1e-3) - 2*floor(v(step)/64 + 1e-3)))
+B3    s3 0  V = {vdd}*abs((floor(v(step)/8 + 1e-3) - 2*floor(v(step)/16 + 1e-3)) - (floor(v(step)/16 + 1e-3) - 2*floor(v(step)/32 + 1e-3)))
+B2    s2 0  V = {vdd}*abs((floor(v(step)/4 + 1e-3) - 2*floor(v(step)/8 + 1e-3)) - (floor(v(step)/8 + 1e-3) - 2*floor(v(step)/16 + 1e-3)))
+B1    s1 0  V = {vdd}*abs((floor(v(step)/2 + 1e-3) - 2*floor(v(step)/4 + 1e-3)) - (floor(v(step)/4 + 1e-3) - 2*floor(v(step)/8 + 1e-3)))
+B0    s0 0  V = {vdd}*abs((floor(v(step)/1 + 1e-3) - 2*floor(v(step)/2 + 1e-3)) - (floor(v(step)/2 + 1e-3) - 2*floor(v(step)/4 + 1e-3)))
 R7    s7 c7  200
 R6    s6 c6  200
 R5    s5 c5  200
@@ -39,33 +42,51 @@ R2    s2 c2  200
 R1    s1 c1  200
 R0    s0 c0  200
 
-* solver
-* Each code flips a chain of driver gates, which Newton rarely crosses in one
-* step; 1 GOhm shunts on every node (0.35 nA at the lines, 0.2 % of an LSB)
-* let the gmin-stepping fallback finish at every corner and sample.
-
 * device and loads
 Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd 0  ir_core
 Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
-.option rshunt=1e9
-
 .control
 set num_threads=1
 save v(out) v(xdut.sum) v(xdut.dump)
-dc vcode 0 255 1
+dc vstep 0 255 1
+
+* codes in order
+* Point i of the sweep holds code i XOR i/2.
+let swept = v(out)
+let sums  = v(xdut.sum)
+let dmps  = v(xdut.dump)
+let n     = length(swept)
+let vo    = vector(n)
+let vsum  = vector(n)
+let vdmp  = vector(n)
+let i = 0
+while i < n
+  let code = 0
+  let b = 0
+  let weight = 1
+  while b < 8
+    let here = floor(i / weight) - 2 * floor(i / (2 * weight))
+    let next = floor(i / (2 * weight)) - 2 * floor(i / (4 * weight))
+    let code = code + weight * abs(here - next)
+    let weight = 2 * weight
+    let b = b + 1
+  end
+  let vo[code]   = swept[i]
+  let vsum[code] = sums[i]
+  let vdmp[code] = dmps[i]
+  let i = i + 1
+end
 
 * endpoint fit
-let vo   = v(out)
-let n    = length(vo)
 let lsb  = (vo[n-1] - vo[0]) / (n - 1)
 let k    = vector(n)
 let inl  = (vo - vo[0]) / lsb - k
 let step = (vo[1,n-1] - vo[0,n-2]) / lsb
 let dnl  = step - 1
-let line = abs(v(xdut.sum) - v(xdut.dump))
+let line = abs(vsum - vdmp)
 
 let inl_lsb   = maximum(abs(inl))
 let dnl_lsb   = maximum(abs(dnl))
@@ -77,7 +98,7 @@ let full_v    = vo[n-1]
 * validity
 * A sweep cut short, or a loop that lost its operating point, would still give
 * numbers: print the figures only for a whole sweep with both lines held.
-let held = maximum(abs(v(xdut.sum) - 0.35))
+let held = maximum(abs(vsum - 0.35))
 if n = 256
   if held < 0.03
     echo "zero_v = $&zero_v"

@@ -115,26 +115,4 @@ XKB2 dump swb2 k2 vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XKB1 dump swb1 k1 vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XKB0 dump swb0 k0 vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
-* wire estimates
-* Lines run the length of the 33-unit array, about 300 um of metal with the
-* switch drain taps; the root and each gate line are shorter.
-Cw_out   out  vss  60f
-Cw_dump  dump vss  60f
-Cw_root  root vss  15f
-Cw_sw7   sw7  vss  12f
-Cw_swb7  swb7 vss  12f
-Cw_sw6   sw6  vss  12f
-Cw_swb6  swb6 vss  12f
-Cw_sw5   sw5  vss  12f
-Cw_swb5  swb5 vss  12f
-Cw_sw4   sw4  vss  12f
-Cw_swb4  swb4 vss  12f
-Cw_sw3   sw3  vss  12f
-Cw_swb3  swb3 vss  12f
-Cw_sw2   sw2  vss  12f
-Cw_swb2  swb2 vss  12f
-Cw_sw1   sw1  vss  12f
-Cw_swb1  swb1 vss  12f
-Cw_sw0   sw0  vss  12f
-Cw_swb0  swb0 vss  12f
 .ends ir_ladder
