@@ -31,7 +31,7 @@ R0    s6   c0  200
 * The wiring is that of ir_core, with each loop's sense input split from the
 * node it senses so that a probe can sit between them.
 Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
-Xvi    root vif sr vtap10 nb pb vdd 0  ir_vi
+Xvi    root vif sr vtap10 iref nb pb vdd 0  ir_vi
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vg 0  ir_drivers
@@ -39,7 +39,9 @@ Xlad   sum dump root vg 0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
 Xiv    ivn sum vtap35 out nb pb vdd 0  ir_iv
-Xdump  sum dps dump nb pb vdd 0  ir_dump
+Xdump  sum dps dump iref
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 nb pb vg vdd 0  ir_dump
 Xtbus  out tbus tben vdd 0  ir_tbus
 Cw_sum sum  0  20f
 Cw_out out  0  20f
@@ -120,10 +122,16 @@ foreach code 0 128 255
       let phd = 180 / pi * cph(loopgain)
 
       * crossover
+      * A failed meas leaves the figure of the loop before, so each one is
+      * cleared first and a phase that stays cleared is an error.
       let fc = -1
+      let phc = 999
+      let pm = -999
       meas ac fc when gdb=0 fall=1
       if (fc gt 0) and (gdb[0] gt 20)
         meas ac phc find phd when gdb=0 fall=1
+      end
+      if (fc gt 0) and (gdb[0] gt 20) and (phc lt 999)
         let pm = 180 + phc
         echo "loop $name code $code bus $bus: crossover $&fc Hz, margin $&pm deg"
         if $loop eq 0
@@ -142,7 +150,7 @@ foreach code 0 128 255
           end
         end
       else
-        echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing"
+        echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing or phase"
         set bad = 1
       end
     end

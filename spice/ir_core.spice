@@ -7,7 +7,7 @@
 Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd vss  ir_bias
 
 * V-I converter
-Xvi    root sr sr vtap10 nb pb vdd vss  ir_vi
+Xvi    root sr sr vtap10 iref nb pb vdd vss  ir_vi
 
 * switch drivers and ladder, on the gated gate rail
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
@@ -19,7 +19,9 @@ Xlad   sum dump root vg vss
 
 * I-V converter and dump-line buffer
 Xiv    sum sum vtap35 out nb pb vdd vss  ir_iv
-Xdump  sum dump dump nb pb vdd vss  ir_dump
+Xdump  sum dump dump iref
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 nb pb vg vdd vss  ir_dump
 
 * test bus
 Xtbus  out tbus tben vdd vss  ir_tbus
