@@ -48,6 +48,12 @@ Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
+* solver
+* Where a driver flip still defeats Newton, the gmin-stepping fallback takes
+* a tenth of the time with KLU, and the levels agree with the default solver
+* within a few microvolts.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.sum) v(xdut.dump)

@@ -34,14 +34,18 @@ Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
 Xvi    root vif sr vtap10 iref nb pb vdd 0  ir_vi
 Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vg 0  ir_drivers
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++      swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 vg 0  ir_drivers
 Xlad   sum dump root vg 0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
 Xiv    ivn sum vtap35 out nb pb vdd 0  ir_iv
 Xdump  sum dps dump iref
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 nb pb vg vdd 0  ir_dump
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++      swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd 0  ir_dump
 Xtbus  out tbus tben vdd 0  ir_tbus
 Cw_sum sum  0  20f
 Cw_out out  0  20f

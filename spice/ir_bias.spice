@@ -48,7 +48,11 @@ XMFT  foot  pdb vss vss  sg13_lv_nmos  w=10u  l=0.13u
 * so every conducting unit still sees one gate voltage. In power-down vg is
 * cut and grounded: 1200 um2 of thin gate oxide at vdd would otherwise leak
 * 4 uA at ff and 85 C. L of 0.3 um keeps the header's own leakage small.
-XMH   vg   pdi  vdd  vdd  sg13_lv_pmos  w=10u  l=0.3u  m=10
+* 400 um of header keeps the rail within a few tens of millivolts of vdd
+* while the drivers switch; at 100 um (about 150 Ohm at ss and 1.08 V) a
+* driver's crossover current moved the rail under every other driver and
+* the ladder's gates, and the dc solver failed on half of the code steps.
+XMH   vg   pdi  vdd  vdd  sg13_lv_pmos  w=10u  l=0.3u  m=40
 XMG   vg   pdi  vss  vss  sg13_lv_nmos  w=1u   l=0.13u
 
 * tap decoupling

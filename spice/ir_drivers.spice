@@ -2,41 +2,43 @@
 * ir_drivers.spice   make-before-break drivers for the ladder switches
 *------------------------------------------------------------------------------
 * sw = d or d delayed, swb = not (d and d delayed): the switch being turned on
-* always rises before its partner falls, so no leg is ever left open.
-.subckt ir_driver1 d sw swb vdd vss
+* always rises before its partner falls, so no leg is ever left open. swn and
+* swbn are the inverses that feed the output stages; the dump buffer's bank
+* steers its halves with them.
+.subckt ir_driver1 d sw swb swn swbn vdd vss
 
 * input buffer
-XA1  a   d   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XA2  a   d   vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
-XB1  b   a   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XB2  b   a   vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
+XA1  a     d    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XA2  a     d    vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
+XB1  b     a    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XB2  b     a    vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
 
 * delay pair
 * Long channels give about 1 ns a stage, more than the skew of the two
 * output stages, so the overlap survives every corner.
-XC1  c   b   vss vss  sg13_lv_nmos  w=0.5u  l=1u
-XC2  c   b   vdd vdd  sg13_lv_pmos  w=1u    l=1u
-XE1  e   c   vss vss  sg13_lv_nmos  w=0.5u  l=1u
-XE2  e   c   vdd vdd  sg13_lv_pmos  w=1u    l=1u
+XC1  c     b    vss vss  sg13_lv_nmos  w=0.5u  l=1u
+XC2  c     b    vdd vdd  sg13_lv_pmos  w=1u    l=1u
+XE1  e     c    vss vss  sg13_lv_nmos  w=0.5u  l=1u
+XE2  e     c    vdd vdd  sg13_lv_pmos  w=1u    l=1u
 
 * sw side, nor(b, e) then inverter
-XN1  sn  b   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XN2  sn  e   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XN3  sm  b   vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
-XN4  sn  e   sm  vdd  sg13_lv_pmos  w=2u    l=0.13u
+XN1  swn   b    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XN2  swn   e    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XN3  sm    b    vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
+XN4  swn   e    sm  vdd  sg13_lv_pmos  w=2u    l=0.13u
 
 * swb side, nor(a, c) then inverter
-XM1  tn  a   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XM2  tn  c   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XM3  tm  a   vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
-XM4  tn  c   tm  vdd  sg13_lv_pmos  w=2u    l=0.13u
+XM1  swbn  a    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XM2  swbn  c    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XM3  tm    a    vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
+XM4  swbn  c    tm  vdd  sg13_lv_pmos  w=2u    l=0.13u
 
 * output stages
 * Each drives a 35 um2 switch gate (about 0.45 pF) rail to rail in about 1 ns.
-XO1  sw  sn  vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
-XO2  sw  sn  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
-XO3  swb tn  vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
-XO4  swb tn  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
+XO1  sw    swn  vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XO2  sw    swn  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
+XO3  swb   swbn vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XO4  swb   swbn vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
 
 .ends ir_driver1
 
@@ -45,13 +47,15 @@ XO4  swb tn  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
 *------------------------------------------------------------------------------
 .subckt ir_drivers d7 d6 d5 d4 d3 d2 d1 d0
 + sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 vdd vss
-X7  d7 sw7 swb7 vdd vss  ir_driver1
-X6  d6 sw6 swb6 vdd vss  ir_driver1
-X5  d5 sw5 swb5 vdd vss  ir_driver1
-X4  d4 sw4 swb4 vdd vss  ir_driver1
-X3  d3 sw3 swb3 vdd vss  ir_driver1
-X2  d2 sw2 swb2 vdd vss  ir_driver1
-X1  d1 sw1 swb1 vdd vss  ir_driver1
-X0  d0 sw0 swb0 vdd vss  ir_driver1
++ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++ swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 vdd vss
+X7  d7 sw7 swb7 swn7 swbn7 vdd vss  ir_driver1
+X6  d6 sw6 swb6 swn6 swbn6 vdd vss  ir_driver1
+X5  d5 sw5 swb5 swn5 swbn5 vdd vss  ir_driver1
+X4  d4 sw4 swb4 swn4 swbn4 vdd vss  ir_driver1
+X3  d3 sw3 swb3 swn3 swbn3 vdd vss  ir_driver1
+X2  d2 sw2 swb2 swn2 swbn2 vdd vss  ir_driver1
+X1  d1 sw1 swb1 swn1 swbn1 vdd vss  ir_driver1
+X0  d0 sw0 swb0 swn0 swbn0 vdd vss  ir_driver1
 .ends ir_drivers

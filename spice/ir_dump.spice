@@ -3,7 +3,9 @@
 *------------------------------------------------------------------------------
 .subckt ir_dump sum dsense dump iref
 + sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0 nb pb vg vdd vss
++ swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++ swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
 * dsense is the OTA's sense input, tied to dump at the top level; the loop
 * bench opens the loop there. iref is the bank reference, an eighth of the
 * V-I converter's current, drawn out of the diode here.
@@ -44,7 +46,9 @@ XRZ  cz   dump   vss  rppd  w=1u   l=8u
 * line's net demand from ladder and bank is the termination LSB at every
 * code. Bits 1 to 7 are split in halves: half a is on the line while swb is
 * high and half b while sw is low, so through the make-before-break overlap
-* the bank gives half the bit, as the leg does. A half that is off the line
+* the bank gives half the bit, as the leg does. The inverses come from the
+* drivers' own output-stage inputs (swn, swbn), since local inverters gave
+* the dc solver a second chain to flip at every code. A half that is off the line
 * goes to the spill diode and is never opened. Bit 0 is not split, since
 * its overlap error is a fraction of a femtocoulomb.
 
@@ -58,94 +62,64 @@ XPR  iref iref   vdd  vdd   sg13_lv_pmos  w=1u   l=2u    m=33
 XSD  spill spill vss  vss   sg13_lv_nmos  w=10u  l=1u
 
 * bit 7
-XIA7  nsw7  sw7   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB7  nsw7  sw7   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC7  nswb7 swb7  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID7  nswb7 swb7  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA7  xa7   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=64
 XDA7  xa7   swb7  dump vss   sg13_lv_nmos  w=1u    l=0.5u
-XEA7  xa7   nswb7 spill vss  sg13_lv_nmos  w=1u    l=0.5u
+XEA7  xa7   swbn7 spill vss  sg13_lv_nmos  w=1u    l=0.5u
 XPB7  xb7   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=64
-XDB7  xb7   nsw7  dump vss   sg13_lv_nmos  w=1u    l=0.5u
+XDB7  xb7   swn7  dump vss   sg13_lv_nmos  w=1u    l=0.5u
 XEB7  xb7   sw7   spill vss  sg13_lv_nmos  w=1u    l=0.5u
 
 * bit 6
-XIA6  nsw6  sw6   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB6  nsw6  sw6   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC6  nswb6 swb6  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID6  nswb6 swb6  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA6  xa6   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=32
 XDA6  xa6   swb6  dump vss   sg13_lv_nmos  w=1u    l=0.5u
-XEA6  xa6   nswb6 spill vss  sg13_lv_nmos  w=1u    l=0.5u
+XEA6  xa6   swbn6 spill vss  sg13_lv_nmos  w=1u    l=0.5u
 XPB6  xb6   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=32
-XDB6  xb6   nsw6  dump vss   sg13_lv_nmos  w=1u    l=0.5u
+XDB6  xb6   swn6  dump vss   sg13_lv_nmos  w=1u    l=0.5u
 XEB6  xb6   sw6   spill vss  sg13_lv_nmos  w=1u    l=0.5u
 
 * bit 5
-XIA5  nsw5  sw5   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB5  nsw5  sw5   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC5  nswb5 swb5  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID5  nswb5 swb5  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA5  xa5   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=16
 XDA5  xa5   swb5  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA5  xa5   nswb5 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA5  xa5   swbn5 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XPB5  xb5   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=16
-XDB5  xb5   nsw5  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
+XDB5  xb5   swn5  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
 XEB5  xb5   sw5   spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 * bit 4
-XIA4  nsw4  sw4   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB4  nsw4  sw4   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC4  nswb4 swb4  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID4  nswb4 swb4  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA4  xa4   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=8
 XDA4  xa4   swb4  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA4  xa4   nswb4 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA4  xa4   swbn4 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XPB4  xb4   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=8
-XDB4  xb4   nsw4  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
+XDB4  xb4   swn4  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
 XEB4  xb4   sw4   spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 * bit 3
-XIA3  nsw3  sw3   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB3  nsw3  sw3   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC3  nswb3 swb3  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID3  nswb3 swb3  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA3  xa3   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=4
 XDA3  xa3   swb3  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA3  xa3   nswb3 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA3  xa3   swbn3 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XPB3  xb3   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=4
-XDB3  xb3   nsw3  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
+XDB3  xb3   swn3  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
 XEB3  xb3   sw3   spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 * bit 2
-XIA2  nsw2  sw2   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB2  nsw2  sw2   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC2  nswb2 swb2  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID2  nswb2 swb2  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA2  xa2   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=2
 XDA2  xa2   swb2  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA2  xa2   nswb2 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA2  xa2   swbn2 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XPB2  xb2   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=2
-XDB2  xb2   nsw2  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
+XDB2  xb2   swn2  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
 XEB2  xb2   sw2   spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 * bit 1
-XIA1  nsw1  sw1   vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XIB1  nsw1  sw1   vg   vg    sg13_lv_pmos  w=1u    l=0.13u
-XIC1  nswb1 swb1  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID1  nswb1 swb1  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA1  xa1   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=1
 XDA1  xa1   swb1  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA1  xa1   nswb1 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA1  xa1   swbn1 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 XPB1  xb1   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=1
-XDB1  xb1   nsw1  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
+XDB1  xb1   swn1  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
 XEB1  xb1   sw1   spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 * bit 0
-XIC0  nswb0 swb0  vss  vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XID0  nswb0 swb0  vg   vg    sg13_lv_pmos  w=1u    l=0.13u
 XPA0  xa0   iref    vdd  vdd   sg13_lv_pmos  w=1u    l=2u    m=1
 XDA0  xa0   swb0  dump vss   sg13_lv_nmos  w=0.5u  l=0.5u
-XEA0  xa0   nswb0 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
+XEA0  xa0   swbn0 spill vss  sg13_lv_nmos  w=0.5u  l=0.5u
 
 .ends ir_dump
