@@ -51,8 +51,9 @@ Rtb   tbus 0  1meg
 * solver
 * Where a driver flip still defeats Newton, the gmin-stepping fallback takes
 * a tenth of the time with KLU, and the levels agree with the default solver
-* within a few microvolts.
-.option klu
+* within a few microvolts. With KLU's default pivoting one mismatch sample
+* at tt lost its operating point at code step 198; pivrel of 1e-2 holds it.
+.option klu pivrel=1e-2
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ and the run that now covers it.
        device cannot pass 50 uA at ss, -40 C and 1.08 V.
      - high
      - The OTA drives an nMOS device, so its output sits at an nMOS gate voltage at every corner.
-       In the built cell that device is the dump line's sink and the PMOS source is fixed (see 3.1).
+       In the built cell that device is the dump line's sink and the PMOS source is fixed (see 4.1).
      - line_match and dump_phase_margin at all five corners
    * - R2
      - One gain stage leaves a code-dependent line offset of 0.25 to 0.6 mV.
@@ -36,7 +36,7 @@ and the run that now covers it.
      - high
      - 2000 um2 input devices with the n-well tied to the pair's source. The mirror is limited to
        64 um2 per device, because a larger one puts its pole below the loop's crossover, so the
-       offset budget is not met by sizing alone (see 3.2).
+       offset budget is not met by sizing alone (see 4.2).
      - inl_mismatch, dnl_mismatch
    * - R4
      - The slow, low-rppd crossings can pull the root to the 0.1 V node.
@@ -126,10 +126,80 @@ Each was checked with the shortest run that shows it.
        ibias and vref pin currents. The wake bench starts with the pin discharged.
      - sleep_current, wake
 
-3. Changes found in design
+3. Review of the built circuit
+==============================
+
+The first build was read and its ladder was run alone with ideal lines. The findings below were
+worked by hand and with small linear models of the ladder and the dump loop. Each fix is in the
+design now, and the table names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - A bank that cuts the dump source to 70 uA leaves the sink at 0.12 to 0.2 mS, below the
+       ladder's mid-code line conductance, so a 3.25 uA step settles in 475 to 1060 ns.
+     - high
+     - The sink keeps 140 uA (0.95 mS at ff_hot), and the bank serves settling and line offset.
+     - settling, line_match, active_current
+   * - R11
+     - 10 um2 units for less gate current fail the 30-sample DNL row in 22 % of draws at tt and
+       52 % at the least-drop corner.
+     - high
+     - Units stay at 35 um2; a replica and one copy a leg cancel the gate current (section 4.3).
+     - dnl_mismatch, dnl_least_drop_mismatch, ladder_dnl
+   * - R12
+     - A bank referred to ibias is 11 % off wherever rppd moves full scale, and the driver
+       overlap adds charge of one sign at every toggle.
+     - high
+     - The bank's unit is an eighth of a follower copy of the V-I current (within 1.6 % at every
+       corner); its halves are steered by sw and by the inverse of swb.
+     - settling, convert
+   * - R13
+     - Thirds of each limit cannot close at the least-drop corner.
+     - medium
+     - Budgets per run: 0.05 mV systematic and 0.06 mV sigma random line offset, 20 % leakage
+       residual. The random budget is not met yet (section 4.2).
+     - inl_mismatch, inl_least_drop_mismatch, line_match
+   * - R14
+     - The ladder alone gives 2.34 LSB of DNL at ff_hot from gate tunnelling.
+     - high
+     - Leakage cancellation; the ladder's own configuration judges it on the extraction.
+     - ladder_dnl, dnl and inl at ff_hot, dnl_least_drop
+   * - R15
+     - Each code change moves the dump line's demand by up to 40 uA, which parts the lines by
+       130 mV and sets settling at 443 ns.
+     - high
+     - The feed-forward bank; 18 pF and 2.1 kOhm for 60 degrees at ff_hot.
+     - settling, convert, dump_phase_margin
+   * - R16
+     - The controller's simulation-only initial value hides every unknown from a reset test.
+     - medium
+     - Removed. The tx bench clears the counter with a 1 ns pulse on test.
+     - tx; the reset test is not built yet
+   * - R17
+     - The circuit fault reran the whole-circuit dc sweep at every corner, and the sweep fell back
+       to gmin stepping at every code at the slow corners.
+     - medium
+     - Both planted faults run on the ladder alone. The sweep runs in Gray order on KLU with a
+       400 um gate-rail header and the bank on the drivers' own inverses (design note 13).
+     - .ci/run time
+   * - R18
+     - A failed meas of a phase keeps the loop before's value.
+     - low
+     - Each figure is cleared before its meas, and a phase that stays cleared is an error.
+     - loops
+
+4. Changes found in design
 ==========================
 
-3.1 Dump-line buffer topology
+4.1 Dump-line buffer topology
 -----------------------------
 
 The plan's buffer (OTA, nMOS device, PMOS mirror onto the dump line) was built first. Its loop
@@ -138,9 +208,34 @@ at the OTA output made it stable, but after a full-scale step the lines stayed 1
 150 ns and took up to 2 us to meet. The built buffer drives an nMOS sink on the dump line
 against a fixed PMOS source, an inverting stage that takes a Miller capacitor.
 
-3.2 Offset against speed
+4.2 Offset against speed
 ------------------------
 
-The dump OTA's mirror sets both its input-referred offset and the pole that limits the loop.
-At 64 um2 per mirror device the offset is about 0.18 mV sigma, against the plan's 0.08 mV.
-This is the design's main open risk and is tracked by the mismatch rows.
+The dump OTA's mirror sets both its input-referred offset and the pole that limits the loop,
+because the sink is made of mirror units so that the OTA output sits at the mirror's diode
+voltage. With the bank the systematic line offset is 0.02 to 0.05 mV at every corner, within its
+budget, but thirty seeds of the cell alone give 0.19 mV sigma of random offset against 0.06 mV.
+Larger pairs and mirrors were tried (design note 16). This is the design's main open risk and is
+tracked by the mismatch rows.
+
+4.3 Gate-leakage cancellation
+-----------------------------
+
+Every conducting unit tunnels gate current from vg into the ladder, and each bit routed to the
+output line loses a nearly fixed share of it, so the error follows the number of set bits. Two
+units with their ends tied form a replica; a pMOS with its gate at vss holds the replica node near
+the ladder's channel potential, and its current sets a long diode. Eight copies, one a leg, each
+sized to that bit's measured loss, draw the loss from the line that the leg is on, through two
+small switches on the leg's own gate signals, so a copy is never cut. The ladder alone goes from
+2.34 to 0.074 LSB of DNL at ff_hot on the schematic (3 %), and 0.13 to 0.22 LSB on the extraction
+at every corner.
+
+4.4 Feed-forward bank
+---------------------
+
+The plan's bank is eight nMOS sinks on the dump line, drawing from it while their leg is on the
+output line. The built bank is eight PMOS sources that feed the dump line while their leg is on it,
+so the line's net demand is one LSB at every code. The sinks would draw up to 40 uA more at code 0
+through their spill path, about 610 uA in all against the 600 uA limit, while the sources let the
+fixed dump source fall from 180 to 140 uA. A source steered off the line goes to a spill diode and
+is never opened.

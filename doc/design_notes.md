@@ -73,14 +73,14 @@ fell back to gmin stepping; the sweep took over 15 minutes at ff and 85 C. The d
 1 GOhm shunts on every node (0.35 nA at the lines, 0.2 % of an LSB), which let each fallback finish
 quickly. With 100 GOhm, one mismatch sample still failed its operating point.
 
-## 10. Ladder DNL of 2.2 LSB at ff and 85 C (open)
+## 10. Ladder DNL of 2.2 LSB at ff and 85 C
 
-At ff_hot the dc bench gives 2.4 LSB of DNL at the major carries (127 to 128, 191 to 192, 63 to 64),
-and the same run with an ideal stand-in holding the dump line within 4 uV still gives 2.2 LSB, so the
-error is in the ladder itself, not in the dump buffer. The likeliest cause is gate tunnelling current:
-the same thin-oxide area draws 4 uA from vdd at that corner (note 6), about 70 nA for each unit, or
-0.4 LSB, entering the ladder's nodes and splitting by code. The cause has not been separated by a run
-yet, and it is not mended.
+At ff_hot the dc bench gave 2.4 LSB of DNL at the major carries (127 to 128, 191 to 192, 63 to 64),
+and the same run with an ideal stand-in holding the dump line within 4 uV still gave 2.2 LSB, so the
+error was in the ladder itself. The ladder bench (lines held at 0.35 V, 40 uA sunk from the root)
+separated it: 2.34 LSB at ff_hot, 0.19 LSB at tt, with every single-bit code short by 0.31 LSB (bit 0)
+to 0.47 LSB (bit 7) of its weight. The cause is gate tunnelling from vg into the conducting units.
+It is mended by the cancellation of note 12.
 
 ## 11. Dump compensation: margin against the whole-circuit error
 
@@ -89,3 +89,87 @@ At ff and 85 C the dump loop has 48.5 degrees with a 12 pF Miller capacitor (cmi
 read 10 ns before each code edge in the tx bench: 15 pF gave 65 degrees at the cost of 3.3 LSB,
 3.1 kOhm gave 51 degrees and 1.8 LSB, 3.6 kOhm 54 degrees and 2.4 LSB, against 1.2 LSB for the
 chosen values. The chosen values keep convert_typical; the margin at ff_hot stays open.
+
+## 12. Leakage replica at its own diode voltage
+
+The first cancellation tied two units' ends to an nMOS diode (w=4u l=2u) and mirrored it into one
+copy for each leg, steered by the leg's own gate signals. The diode held the replica node at 0.03 V
+at ff_hot and 0.10 V at ff, -40 C and 1.32 V, far below the ladder's 0.35 V, so each replica unit
+tunnelled about four times as much as a ladder unit and the diode left saturation. The ladder alone
+went to 7.6 LSB of DNL at ff_hot (overcancelled), and copies trimmed for ff_hot left 0.59 LSB at the
+least-drop corner, because the replica's error grew with temperature. A pMOS with its gate at vss
+and its body on its source now holds the replica node near 0.3 V, and a long diode (w=2u l=8u)
+keeps the mirror saturated. Each copy's width follows that bit's measured loss. The ladder alone
+then gives 0.074 LSB at ff_hot, 0.007 LSB at tt and 0.196 LSB at ff, -40 C, 1.32 V, wcs rppd
+(`signoff sim signoff/ladder.toml ladder --corner CORNER --samples 0` on the schematic, commit
+61acc43, and a scratch configuration with the least-drop corner).
+
+## 13. DC sweep of 5 to 15 minutes at the slow corners
+
+The whole-circuit sweep fell back to gmin stepping at nearly every code at ss, -40 C and 1.08 V and
+at ss_hot_rlow, and with the cancellation devices and the bank some codes failed every fallback.
+These were tried, each on a 41-code sweep at ss_hot_rlow, ss_cold or tt:
+
+| Attempt                                              | Fallbacks in 41 codes      |
+|------------------------------------------------------|----------------------------|
+| binary count (before)                                | 41 (every code)            |
+| codes in eighths, bits moving in steps               | 5, but 10 s each           |
+| KLU with 1 GOhm shunts                               | aborted (PSP noise nodes)  |
+| transient operating point (optran)                   | converged to a dead state  |
+| gmin factor, itl2 up to 1000, reltol, abstol, vntol  | no change                  |
+| Gray order, one driver flip a step                   | 19 to 23 at ss             |
+| Gray order, drivers on an ideal rail                 | 1                          |
+| Gray order, gate-rail header 400 um instead of 100 um | 1 (before the bank)        |
+| the bank's 15 local inverters                        | 23, even with ideal drivers |
+| bank steered by the drivers' own inverses            | 10                         |
+| same with KLU                                        | 10, at a tenth of the cost |
+
+The bench now sweeps in Gray order with KLU and no shunts, the gate-rail header is 400 um wide (a
+driver's crossover current moved the 100 um rail under every other driver and the ladder's gates),
+and the bank takes the drivers' output-stage inputs instead of inverting sw and swb again. KLU and
+the default solver agree within 3.1 uV on the output. A full sweep still has 40 to 160 fallbacks,
+most at ff_hot and ss_cold, and takes 1 to 4 minutes (`signoff sim ... dc --samples 0` at tt,
+ss_cold, ss_hot_rlow, ff_hot and the least-drop corner, five runs at once on 8 cores, commit a339a5f).
+
+## 14. Bank reference copied from the V-I feedback device
+
+A w=2u copy of the V-I converter's feedback device sharing its gate came out 11 to 41 % off,
+through the narrow-width effect and the copy's drain, which cannot sit at the ladder root's
+voltage. A second follower now holds eight resistor units at the potential of sr and draws an
+eighth of full scale. With a single-stage op-amp (gain near 25) that copy was 4 % high at ff_hot,
+and a resistor-lifted mirror left ss_hot_rlow 8 % low; a second stage at the mirror's current
+density brought it within 1.5 %. The bank's drains sit at 0.7 to 1 V against 0.45 V on its diode,
+which made it 1 to 3.5 % high, so the diode holds 33 units for 32 units of current.
+
+## 15. Dump settling of 229 ns at ff_hot with the bank
+
+With the bank and the earlier 12 pF Miller capacitor, the worst step (to code 0) parted the lines
+by about 20 mV and then overshot slowly at 48 degrees of margin. 15 pF gave 211 ns and 57.7
+degrees, 18 pF with 2.1 kOhm gave 198 ns and 61.8 degrees.
+
+## 16. Dump OTA random offset of 0.19 mV sigma (open)
+
+The budget is 0.06 mV sigma. Thirty seeds of the dump cell alone give 0.188 mV, from the input pair
+and the mirror in about equal parts. Three times the pair area gave 0.152 mV and four times the
+mirror area 0.125 mV, but the sink is made of mirror units, so a larger mirror puts its pole below
+the loop's crossover. Meeting the budget needs a topology that parts the mirror from the sink.
+
+## 17. Test bus charged by the controller's clearing pulse
+
+With the simulation-only initial gone, the tx bench clears the counter with a pulse on test. A
+20 ns pulse also closed the bus switch and left the 10 pF bus at 212 mV a microsecond later (its
+1 MOhm load discharges it in about 10 us), so the bench saw the bus as not isolated. The pulse is
+now 1 ns, which leaves 17 mV at tt.
+
+## 18. Settling of 231 ns at ff_hot after the bank moved to the drivers' inverses (open)
+
+With the bank's halves on the drivers' own inverses (note 13) and the extracted ladder, the settle
+bench gives 231 ns at ff_hot and 197 ns at tt, both on the 255 to 0 step, and 152 to 170 ns at
+the slow corners, in the configuration run of note 13's commit on a clean clone. Before that
+change a scratch copy of the same bench gave 198 ns at ff_hot. The likely cause is timing: the drivers' inverses switch one inverter
+delay ahead of sw and swb, where the local inverters lagged them, so the bank's halves move against
+the legs' overlap earlier than before. This has not been separated by a run. At ff_hot a
+21.6 pF Miller capacitor (cmim 120 um square) gave 227 ns and a 2.6 kOhm zero resistor 216 ns
+(`signoff sim signoff/intra_rung.toml settle --corner ff_hot --samples 0` on copies of that
+commit). The dump loop's margin is 61.5 degrees there. A delay in the bank's steering that puts
+its halves back across the overlap is the next step.
