@@ -33,11 +33,11 @@ XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=14
 XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 
 * compensation
-* 18 pF and 2.1 kOhm: the bank leaves only a small residual step, so the
-* loop can cross over lower, near 1.8 MHz, for 60 degrees at ff_hot. The
+* 18 pF and 3.6 kOhm: the bank leaves only a small residual step, so the
+* loop can cross over lower, near 1.8 MHz, for 72 degrees at ff_hot. The
 * margin, not the speed, then sets how fast a code change's kick decays.
 XCC  o    cz     cap_cmim   w=110u l=110u
-XRZ  cz   dump   vss  rppd  w=1u   l=8u
+XRZ  cz   dump   vss  rppd  w=1u   l=14u
 
 *------------------------------------------------------------------------------
 * feed-forward bank

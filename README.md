@@ -5,7 +5,9 @@ MOSFET-only R-2R ladder: 33 identical triode sg13_lv nMOS units form the rungs, 
 and the steering switches, with every conducting gate at vdd. A V-I converter sinks 40 uA from the
 ladder's root, each leg's switch pair steers its binary share to the output line or the dump line,
 and an I-V converter turns the output line's current into 0.35 V plus 1.953 mV per code across
-12.5 kOhm. A dump-line buffer holds the dump line at the output line's potential.
+12.5 kOhm. A dump-line buffer holds the dump line at the output line's potential, with a
+feed-forward bank that supplies each leg's current while the leg is on the dump line, and a
+replica of the ladder's gate tunnelling returns each set bit's loss to the output line.
 
 ```
  vref 0.6 V --[ir_bias]-- vtap35 ----------------------+          +-- tbus
@@ -22,39 +24,48 @@ and an I-V converter turns the output line's current into 0.35 V plus 1.953 mV p
 ## Results
 
 The table below gives each row of the sign-off limits with its worst figure over the five corners (tt,
-ss_cold, ss_cold_rlow, ss_hot_rlow, ff_hot) and the corner where it falls. Every figure comes from the
-transistor schematic, in `signoff run signoff/intra_rung.toml` on commit 2fe3938 (2026-12-24); the
-least-drop rows come from `signoff run signoff/intra_rung_crossings.toml` on the same commit. Rows
-that miss stand in signoff/pending with their reason.
+ss_cold, ss_cold_rlow, ss_hot_rlow, ff_hot) and the corner where it falls. The figures come from
+`signoff run signoff/intra_rung.toml` in `.ci/run` on a clean clone of commit a339a5f (2026-12-25),
+with the ladder extracted from its drawn layout (wire, via and contact resistance) and every other
+block as its transistor schematic. The least-drop rows come from `signoff run
+signoff/intra_rung_crossings.toml` in the same run, which was stopped with one of its 31 runs
+unfinished, and ladder_dnl from `signoff run signoff/ladder.toml` on the extraction of the same
+ladder files (SIGNOFF PASS, with DRC, LVS and both faults). No figure comes from a model. Rows that
+miss stand in signoff/pending with their reason.
 
-| Row                | Limit        | Worst figure        | Corner        | Status  |
-|--------------------|--------------|---------------------|---------------|---------|
-| dnl                | 0.8 LSB      | 2.39 LSB            | ff_hot        | missed (0.20 to 0.40 elsewhere) |
-| dnl_mismatch       | 0.8 LSB      | 0.93 LSB            | tt, 30 samples | missed |
-| inl                | 1.0 LSB      | 1.60 LSB            | ff_hot        | missed (0.31 to 0.51 elsewhere) |
-| inl_mismatch       | 1.0 LSB      | 1.47 LSB            | tt, 30 samples | missed |
-| monotonic          | 0 codes      | 0                   | all           | met     |
-| line_match         | 0.2 mV       | 0.75 mV             | ff_hot        | missed  |
-| zero_scale         | 0.34-0.36 V  | 0.3454 V            | ff_hot        | met     |
-| full_scale         | 0.825-0.875 V | 0.8327 V           | ss_hot_rlow   | met     |
-| settling           | 200 ns       | 443 ns              | ff_hot        | missed  |
-| wake               | 1.5 us       | 0.68 us             | ss_hot_rlow   | met     |
-| active_current     | 600 uA       | 582.7 uA            | tt            | met     |
-| sleep_current      | 1 uA         | 0.21 uA             | ff_hot        | met     |
-| vi_phase_margin    | 50 deg       | 60.9 deg            | ss_cold       | met     |
-| iv_phase_margin    | 50 deg       | 64.9 deg            | ff_hot        | met     |
-| dump_phase_margin  | 50 deg       | 48.5 deg            | ff_hot        | missed  |
-| convert_typical    | 1.5 LSB      | 1.20 LSB            | tt            | met     |
-| convert            | 1.5 LSB      | 2.54 LSB            | ss_hot_rlow   | missed (met at tt, ss_cold, ss_cold_rlow) |
-| inl_stretch        | 0.5 LSB      | 1.60 LSB            | ff_hot        | stretch, missed |
-| wake_stretch       | 0.5 us       | 0.68 us             | ss_hot_rlow   | stretch, missed |
-| dnl_least_drop     | 0.8 LSB      | 1.24 LSB            | ff_cold_rhigh | missed  |
-| inl_least_drop     | 1.0 LSB      | 1.003 LSB           | ff_cold_rhigh | missed  |
-| line_match_least_drop | 0.2 mV    | 0.34 mV             | ff_cold_rhigh | missed  |
-| sfdr, model_match  |              | not built           |               | pending |
-| ctrl and flow rows |              | not built           |               | pending |
+| Row                   | Limit          | Worst figure  | Corner         | Status  |
+|-----------------------|----------------|---------------|----------------|---------|
+| dnl                   | 0.8 LSB        | 0.185 LSB     | ss_cold_rlow   | met     |
+| dnl_mismatch          | 0.8 LSB        | 0.66 LSB in 29 samples | tt    | no figure: sample 28 fails its operating point |
+| inl                   | 1.0 LSB        | 0.138 LSB     | ss_cold        | met     |
+| inl_mismatch          | 1.0 LSB        | 1.10 LSB in 29 samples | tt    | missed, and sample 28 fails its operating point |
+| monotonic             | 0 codes        | 0             | all            | met     |
+| line_match            | 0.2 mV         | 0.050 mV      | ss_hot_rlow    | met     |
+| zero_scale            | 0.34-0.36 V    | 0.3455 V      | ff_hot         | met     |
+| full_scale            | 0.825-0.875 V  | 0.8336 V      | ss_hot_rlow    | met     |
+| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere) |
+| wake                  | 1.5 us         | 0.67 us       | ss_hot_rlow    | met     |
+| active_current        | 600 uA         | 596.1 uA      | tt             | met     |
+| sleep_current         | 1 uA           | 0.62 uA       | ff_hot         | met     |
+| vi_phase_margin       | 50 deg         | 60.4 deg      | ss_cold        | met     |
+| iv_phase_margin       | 50 deg         | 63.8 deg      | ff_hot         | met     |
+| dump_phase_margin     | 50 deg         | 61.5 deg      | ff_hot         | met     |
+| convert_typical       | 1.5 LSB        | 0.43 LSB      | tt             | met     |
+| convert               | 1.5 LSB        | 0.59 LSB      | ss_cold        | met     |
+| inl_stretch           | 0.5 LSB        | 0.138 LSB     | ss_cold        | stretch, met |
+| wake_stretch          | 0.5 us         | 0.67 us       | ss_hot_rlow    | stretch, missed |
+| ladder_dnl            | 0.8 LSB        | 0.215 LSB     | ff_hot         | met, with DRC and LVS clean |
+| dnl_least_drop        | 0.8 LSB        | 0.137 LSB     | ff_cold_rhigh  | met     |
+| inl_least_drop        | 1.0 LSB        | 0.142 LSB     | ff_cold_rhigh  | met     |
+| line_match_least_drop | 0.2 mV         | 0.021 mV      | ff_cold_rhigh  | met     |
+| dnl_least_drop_mismatch | 0.8 LSB      | 0.92 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
+| inl_least_drop_mismatch | 1.0 LSB      | 2.18 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
+| sfdr, model_match     |                | not built     |                | pending |
+| ctrl and flow rows    |                | not built     |                | pending |
 
-The least-drop mismatch rows gave no figure: one of their 30 samples fails its dc operating point.
+The ladder alone goes from 2.34 LSB of DNL at ff_hot without its leakage cancellation to 0.074 LSB
+with it on the schematic, and 0.215 LSB on the extraction. The dc bench takes 1 to 6 minutes a run,
+so `.ci/run` took longer than the 30 minutes it aims at here (signoff/pending, ci_time).
 
 ## Set-up
 
@@ -68,6 +79,11 @@ make         # whole-circuit transient at typical (tx bench), prints its figures
 make test    # what CI runs: RTL build, unit tests, signoff run on every configuration
 ```
 
+The ladder is drawn by `make layout` with KLayout and IHP's PCells into build/layout/, and
+`make rules` measures LU.b and the wide-metal spacing rules on it with the project's own script,
+which needs the klayout module in /usr/bin/python3. `make crossings` runs every block's shortest
+bench at the range crossings outside CI and writes doc/crossings.md.
+
 `.ci/run` installs the Debian packages that the tests use (make, python3-pytest), checks that the
 tools above are present, and calls `make test`.
 
@@ -76,9 +92,10 @@ tools above are present, and calls `make test`.
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit for each cell, and the top ir_core         |
-| benches/   | ngspice decks, one for each bench of the sign-off configuration       |
+| benches/   | ngspice decks, one for each bench of the sign-off configurations      |
 | rtl/       | ir_ctrl.sv, the test controller                                       |
-| signoff/   | configurations, the locked limits' copy, and pending (open items)     |
-| scripts/   | code_pwl.py, which typed out the tx bench's code sources               |
-| tests/     | generator tests, planted faults                                       |
-| doc/       | datasheet, design review, design notes                                |
+| layout/    | ir_ladder.py, the klayout.db script that draws the ladder             |
+| signoff/   | configurations, the locked limits' copies, pending (open items), and outside_ci/ for the crossing runs |
+| scripts/   | code_pwl.py (the tx bench's code sources), layout_rules.py (LU.b and wide-metal spacing) |
+| tests/     | unit tests, planted faults                                            |
+| doc/       | datasheet, design review, design notes, crossing runs, layout picture |

@@ -14,9 +14,9 @@ The output is
     out = vtap35 + code * (vtap10 / R_vi) * R_f / 256
 
 with vtap35 = 0.35 V and vtap10 = 0.1 V tapped from vref, R_vi = 2.5 kOhm and R_f = 12.5 kOhm, both
-made of the same rppd unit. One LSB is 1.953 mV and code 255 gives 0.848 V. The figures measured
-at each corner, with the run that made them, are in the README's results table. Every figure there
-comes from the transistor schematic; no block is drawn yet and no model exists yet.
+made of the same rppd unit. One LSB is 1.953 mV and code 255 gives 0.848 V. The ladder is drawn
+(section 6), and every figure in section 7 comes from its extraction with the transistor schematic
+of every other block. No real-number model exists yet, so no figure comes from a model.
 
 ## 2. Pins
 
@@ -47,6 +47,26 @@ lines return the channel charge that the switching pair moves, on the same edge.
 buffer follows the output line, not the 0.35 V tap, so the I-V op-amp's offset moves both lines
 together and only the buffer's offset enters the transfer.
 
+Every conducting unit tunnels gate current from its gate at vdd into the ladder, and each bit that
+is routed to the output line loses a nearly fixed share of it. Two units with their ends tied form
+a replica, held near the ladder's channel potential by a pMOS with its gate at vss, and one copy a
+leg, sized to that bit's loss, draws the loss from the line that the leg is on.
+
+The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs, driving a Miller-compensated
+nMOS sink (140 uA, 0.95 mS at ff_hot) against a fixed PMOS source. A feed-forward bank of PMOS
+sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
+feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
+current at every code and a code change does not step the loop. The bank's halves follow the legs
+through the drivers' overlap, and a half that is off the line goes to a spill diode.
+
+The specification describes the buffer as a five-transistor OTA driving a PMOS source device in
+unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0.2 to 0.5 V away
+from the OTA mirror's diode voltage over the corners and supplies, which costs about 1 mV of
+systematic line offset for every 0.1 V against the 0.2 mV limit, and at ff_hot that gate voltage
+is beyond the OTA's output range. The built buffer therefore drives an nMOS sink made of its own
+mirror's unit, so that its output sits at the diode voltage, and the PMOS source supplies a fixed
+current.
+
 ### 3.2 Power-down
 
 With pd high the bias lines go to their rails, which turns every mirror off, the reference divider
@@ -70,11 +90,11 @@ The cells are listed below, each in spice/.
 | Cell       | Contents |
 |------------|----------|
 | ir_bias    | input diode on the ibias pin, PMOS line, rppd divider, gated gate rail vg |
-| ir_vi      | folded-cascode op-amp with PMOS inputs and a wide-swing cascoded load, nMOS feedback device |
-| ir_ladder  | 33 units, 16 charge dummies |
-| ir_drivers | eight make-before-break driver pairs on vg |
+| ir_vi      | folded-cascode op-amp with PMOS inputs and a wide-swing cascoded load, nMOS feedback device, follower copy of the current for the bank |
+| ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
+| ir_drivers | eight make-before-break driver pairs on vg, with the inverses for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
-| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs, Miller-compensated nMOS sink against a 180 uA PMOS source |
+| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
 | ir_ctrl    | test controller, SystemVerilog, run through d_cosim with the kit's sg13g2_buf_2 outputs |
 
@@ -82,16 +102,76 @@ The cells are listed below, each in spice/.
 
 Each row of the sign-off limits has one bench, listed below. All run at the five corners tt,
 ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot; the dc bench also runs 30 fixed-seed mismatch
-samples at tt, and the project's crossings configuration runs it at ff, -40 C, 1.32 V and wcs rppd.
+samples at tt, and the project's crossings configuration runs it at ff, -40 C, 1.32 V and wcs rppd,
+the corner of least ladder drop, with 30 samples. Every bench that holds the ladder simulates its
+extraction.
 
 | Bench  | Figures                                            | Method                                             |
 |--------|----------------------------------------------------|----------------------------------------------------|
-| dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | dc sweep of all 256 codes, endpoint fit         |
+| dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | dc sweep of all 256 codes in Gray order, endpoint fit |
 | settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255     |
 | wake   | wake_us                                            | 5 us of power-down, then release at code 128       |
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
 | loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
+| ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
 
-The controller's self-checking bench, its reset test and its OpenROAD flow, the real-number model,
-and the drawn ladder are not built yet; their rows stand in signoff/pending.
+Two planted faults are caught on the ladder's own configuration: a series unit entered at l=4u in
+the schematic, and a missing via column on one leg in the layout script, both by LVS. The
+controller's self-checking bench, its reset test and its OpenROAD flow and the real-number model
+are not built yet; their rows stand in signoff/pending.
+
+## 6. Layout
+
+The ladder is drawn by layout/ir_ladder.py as a unit array with a ring of 31 dummy units. Rung k
+sits in column 3-k and its two switches in the mirror column k-3, so a gradient along the rows
+cancels within each leg. Each leg runs out on Metal2 and back on Metal4, so every leg has the same
+length, width and via count to each line, and the output and dump lines are 6 um straps on Metal3
+and Metal4, labelled at the ends where the I-V converter and the dump buffer connect. The script's
+own estimate is 5.40 Ohm from each rung to the output line, 5.93 Ohm to the dump line and 0.65 Ohm
+along each line. The layout passes the kit's DRC with zero errors and matches the schematic in LVS,
+and the project's own measurement finds the worst N+ area 8.45 um from a substrate tie (LU.b, limit
+20 um) and no wide-metal spacing violation. The picture below is made by `make layout-png`.
+
+![Drawn ladder](ladder_layout.png)
+
+## 7. Results
+
+The figures below come from `.ci/run` on a clean clone of commit a339a5f (2026-12-25), which runs
+`signoff run` on signoff/intra_rung.toml and signoff/intra_rung_crossings.toml; the second was
+stopped with one of its 31 runs unfinished. ladder_dnl comes from `signoff run
+signoff/ladder.toml` on the extraction of the same ladder files. Each figure comes from the
+extracted ladder with the transistor schematic of every other block; none comes from a model.
+
+| Row               | Limit          | Worst figure             | Corner        | Status  |
+|-------------------|----------------|--------------------------|---------------|---------|
+| dnl               | 0.8 LSB        | 0.185 LSB                | ss_cold_rlow  | met     |
+| dnl_mismatch      | 0.8 LSB        | 0.66 LSB in 29 of 30 samples | tt        | no figure: one sample fails its operating point |
+| inl               | 1.0 LSB        | 0.138 LSB                | ss_cold       | met     |
+| inl_mismatch      | 1.0 LSB        | 1.10 LSB in 29 of 30 samples | tt        | missed  |
+| monotonic         | 0 codes        | 0                        | all           | met     |
+| line_match        | 0.2 mV         | 0.050 mV                 | ss_hot_rlow   | met     |
+| zero_scale        | 0.34 to 0.36 V | 0.3455 V                 | ff_hot        | met     |
+| full_scale        | 0.825 to 0.875 V | 0.8336 V               | ss_hot_rlow   | met     |
+| settling          | 200 ns         | 231 ns                   | ff_hot        | missed  |
+| wake              | 1.5 us         | 0.67 us                  | ss_hot_rlow   | met     |
+| active_current    | 600 uA         | 596.1 uA                 | tt            | met     |
+| sleep_current     | 1 uA           | 0.62 uA                  | ff_hot        | met     |
+| vi_phase_margin   | 50 deg         | 60.4 deg                 | ss_cold       | met     |
+| iv_phase_margin   | 50 deg         | 63.8 deg                 | ff_hot        | met     |
+| dump_phase_margin | 50 deg         | 61.5 deg                 | ff_hot        | met     |
+| convert_typical   | 1.5 LSB        | 0.43 LSB                 | tt            | met     |
+| convert           | 1.5 LSB        | 0.59 LSB                 | ss_cold       | met     |
+| ladder_dnl        | 0.8 LSB        | 0.215 LSB                | ff_hot        | met     |
+| inl_stretch       | 0.5 LSB        | 0.138 LSB                | ss_cold       | stretch, met |
+| wake_stretch      | 0.5 us         | 0.67 us                  | ss_hot_rlow   | stretch, missed |
+| dnl_least_drop        | 0.8 LSB        | 0.137 LSB     | ff_cold_rhigh  | met     |
+| inl_least_drop        | 1.0 LSB        | 0.142 LSB     | ff_cold_rhigh  | met     |
+| line_match_least_drop | 0.2 mV         | 0.021 mV      | ff_cold_rhigh  | met     |
+| dnl_least_drop_mismatch | 0.8 LSB      | 0.92 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
+| inl_least_drop_mismatch | 1.0 LSB      | 2.18 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
+| sfdr              | 44 dBc         | not built                |               | pending |
+| model_match       | 0.5 LSB        | not built                |               | pending |
+
+The open rows stand in signoff/pending with their reasons, and the design notes keep each attempt.
+Noise has not been estimated yet.

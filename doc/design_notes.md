@@ -161,7 +161,7 @@ With the simulation-only initial gone, the tx bench clears the counter with a pu
 1 MOhm load discharges it in about 10 us), so the bench saw the bus as not isolated. The pulse is
 now 1 ns, which leaves 17 mV at tt.
 
-## 18. Settling of 231 ns at ff_hot after the bank moved to the drivers' inverses (open)
+## 18. Settling of 231 ns at ff_hot after the bank moved to the drivers' inverses
 
 With the bank's halves on the drivers' own inverses (note 13) and the extracted ladder, the settle
 bench gives 231 ns at ff_hot and 197 ns at tt, both on the 255 to 0 step, and 152 to 170 ns at
@@ -171,5 +171,7 @@ delay ahead of sw and swb, where the local inverters lagged them, so the bank's 
 the legs' overlap earlier than before. This has not been separated by a run. At ff_hot a
 21.6 pF Miller capacitor (cmim 120 um square) gave 227 ns and a 2.6 kOhm zero resistor 216 ns
 (`signoff sim signoff/intra_rung.toml settle --corner ff_hot --samples 0` on copies of that
-commit). The dump loop's margin is 61.5 degrees there. A delay in the bank's steering that puts
-its halves back across the overlap is the next step.
+commit). A 3.1 kOhm zero resistor gave 205 ns, and 3.6 kOhm gave 197 ns at ff_hot and 184 ns at
+tt, with the dump loop's margin up from 61.5 to 72 degrees at ff_hot and 83 degrees at tt, so the
+zero resistor is now 3.6 kOhm (rppd l=14u). That leaves 3 ns of margin at ff_hot, and the bank's
+timing against the legs' overlap is still the likely cause of the slow tail.
