@@ -51,9 +51,11 @@ Rtb   tbus 0  1meg
 * solver
 * Where a driver flip still defeats Newton, the gmin-stepping fallback takes
 * a tenth of the time with KLU, and the levels agree with the default solver
-* within a few microvolts. With KLU's default pivoting one mismatch sample
-* at tt lost its operating point at code step 198; pivrel of 1e-2 holds it.
-.option klu pivrel=1e-2
+* within a few microvolts. The replica and diode nodes of the ladder and
+* some label pieces of its extraction carry no more than nanoamperes, and
+* KLU found them singular and lost the operating point in one run in ten;
+* 1 TOhm shunts (under 0.4 pA a node) hold them.
+.option klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -123,11 +123,15 @@ These were tried, each on a 41-code sweep at ss_hot_rlow, ss_cold or tt:
 | the bank's 15 local inverters                        | 23, even with ideal drivers |
 | bank steered by the drivers' own inverses            | 10                         |
 | same with KLU                                        | 10, at a tenth of the cost |
+| KLU, one run in ten losing its operating point       | fixed by 1 TOhm shunts     |
 
-The bench now sweeps in Gray order with KLU and no shunts, the gate-rail header is 400 um wide (a
+The bench now sweeps in Gray order with KLU and 1 TOhm shunts, the gate-rail header is 400 um wide (a
 driver's crossover current moved the 100 um rail under every other driver and the ladder's gates),
 and the bank takes the drivers' output-stage inputs instead of inverting sw and swb again. KLU and
-the default solver agree within 3.1 uV on the output. A full sweep still has 40 to 160 fallbacks,
+the default solver agree within 3.1 uV on the output. Without shunts KLU found the ladder's replica
+and diode nodes and some label pieces of its extraction singular and lost the operating point in
+1 of 31 runs at tt and 8 of 31 at the least-drop corner; the shunts, under 0.4 pA a node, held the
+six failing code ranges that were tried again. A full sweep still has 40 to 160 fallbacks,
 most at ff_hot and ss_cold, and takes 1 to 4 minutes (`signoff sim ... dc --samples 0` at tt,
 ss_cold, ss_hot_rlow, ff_hot and the least-drop corner, five runs at once on 8 cores, commit a339a5f).
 
