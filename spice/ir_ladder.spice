@@ -84,6 +84,8 @@ XDB0 dump sw0 dump vss  sg13_lv_nmos  w=3.5u  l=5u
 * the leg itself is on, so it keeps its bias through every code change.
 XL1  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
 XL2  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
+* The pMOS holds the replica near the ladder's 0.3 V channel potential; on
+* a bare diode it sat at 0.03 V and tunnelled four times as much per unit.
 XLP  rep vss rd  rep  sg13_lv_pmos  w=2u  l=1u
 XLD  rd  rd  vss vss  sg13_lv_nmos  w=2u  l=8u
 

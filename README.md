@@ -31,7 +31,10 @@ block as its transistor schematic. The least-drop rows come from `signoff run
 signoff/intra_rung_crossings.toml` in the same run, which was stopped with one of its 31 runs
 unfinished, and ladder_dnl from `signoff run signoff/ladder.toml` on the extraction of the same
 ladder files (SIGNOFF PASS, with DRC, LVS and both faults). No figure comes from a model. Rows that
-miss stand in signoff/pending with their reason.
+miss stand in signoff/pending with their reason. Two later commits changed the dump buffer's zero resistor
+from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench; single-corner runs give 197 ns of
+settling at ff_hot and 184 ns at tt, and 72 degrees of dump margin at ff_hot, with the new
+resistor, and the whole configurations have not been run on both changes yet.
 
 | Row                   | Limit          | Worst figure  | Corner         | Status  |
 |-----------------------|----------------|---------------|----------------|---------|
@@ -43,7 +46,7 @@ miss stand in signoff/pending with their reason.
 | line_match            | 0.2 mV         | 0.050 mV      | ss_hot_rlow    | met     |
 | zero_scale            | 0.34-0.36 V    | 0.3455 V      | ff_hot         | met     |
 | full_scale            | 0.825-0.875 V  | 0.8336 V      | ss_hot_rlow    | met     |
-| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere) |
+| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere); 197 ns with the later 3.6 kOhm zero resistor |
 | wake                  | 1.5 us         | 0.67 us       | ss_hot_rlow    | met     |
 | active_current        | 600 uA         | 596.1 uA      | tt             | met     |
 | sleep_current         | 1 uA           | 0.62 uA       | ff_hot         | met     |

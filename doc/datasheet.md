@@ -141,7 +141,10 @@ The figures below come from `.ci/run` on a clean clone of commit a339a5f (2026-1
 `signoff run` on signoff/intra_rung.toml and signoff/intra_rung_crossings.toml; the second was
 stopped with one of its 31 runs unfinished. ladder_dnl comes from `signoff run
 signoff/ladder.toml` on the extraction of the same ladder files. Each figure comes from the
-extracted ladder with the transistor schematic of every other block; none comes from a model.
+extracted ladder with the transistor schematic of every other block; none comes from a model. Two later commits changed the dump buffer's zero resistor
+from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench; single-corner runs give 197 ns of
+settling at ff_hot and 184 ns at tt, and 72 degrees of dump margin at ff_hot, with the new
+resistor, and the whole configurations have not been run on both changes yet.
 
 | Row               | Limit          | Worst figure             | Corner        | Status  |
 |-------------------|----------------|--------------------------|---------------|---------|
@@ -153,7 +156,7 @@ extracted ladder with the transistor schematic of every other block; none comes 
 | line_match        | 0.2 mV         | 0.050 mV                 | ss_hot_rlow   | met     |
 | zero_scale        | 0.34 to 0.36 V | 0.3455 V                 | ff_hot        | met     |
 | full_scale        | 0.825 to 0.875 V | 0.8336 V               | ss_hot_rlow   | met     |
-| settling          | 200 ns         | 231 ns                   | ff_hot        | missed  |
+| settling          | 200 ns         | 231 ns                   | ff_hot        | missed; 197 ns with the later 3.6 kOhm zero resistor |
 | wake              | 1.5 us         | 0.67 us                  | ss_hot_rlow   | met     |
 | active_current    | 600 uA         | 596.1 uA                 | tt            | met     |
 | sleep_current     | 1 uA           | 0.62 uA                  | ff_hot        | met     |
