@@ -32,21 +32,24 @@ signoff/intra_rung_crossings.toml` in the same run, which was stopped with one o
 unfinished, and ladder_dnl from `signoff run signoff/ladder.toml` on the extraction of the same
 ladder files (SIGNOFF PASS, with DRC, LVS and both faults). No figure comes from a model. Rows that
 miss stand in signoff/pending with their reason. Two later commits changed the dump buffer's zero resistor
-from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench; single-corner runs give 197 ns of
-settling at ff_hot and 184 ns at tt, and 72 degrees of dump margin at ff_hot, with the new
-resistor, and the whole configurations have not been run on both changes yet.
+from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench. A clean-clone `.ci/run` of commit
+fe979e1, which has both, gave the same dc figures within 0.01 LSB, every one of the 30 samples at
+tt converging (dnl_mismatch 0.66 LSB, inl_mismatch 1.10 LSB), settling of 201 ns at ss_cold and
+184 ns at tt, and wake within 0.63 us; it had not finished its other benches when this was
+written. A single-corner run gives 197 ns of settling and 72 degrees of dump margin at ff_hot
+with the new resistor.
 
 | Row                   | Limit          | Worst figure  | Corner         | Status  |
 |-----------------------|----------------|---------------|----------------|---------|
 | dnl                   | 0.8 LSB        | 0.185 LSB     | ss_cold_rlow   | met     |
-| dnl_mismatch          | 0.8 LSB        | 0.66 LSB in 29 samples | tt    | no figure: sample 28 fails its operating point |
+| dnl_mismatch          | 0.8 LSB        | 0.66 LSB in 30 samples | tt    | met in the run of commit fe979e1, with the 1 TOhm shunts |
 | inl                   | 1.0 LSB        | 0.138 LSB     | ss_cold        | met     |
 | inl_mismatch          | 1.0 LSB        | 1.10 LSB in 29 samples | tt    | missed, and sample 28 fails its operating point |
 | monotonic             | 0 codes        | 0             | all            | met     |
 | line_match            | 0.2 mV         | 0.050 mV      | ss_hot_rlow    | met     |
 | zero_scale            | 0.34-0.36 V    | 0.3455 V      | ff_hot         | met     |
 | full_scale            | 0.825-0.875 V  | 0.8336 V      | ss_hot_rlow    | met     |
-| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere); 197 ns with the later 3.6 kOhm zero resistor |
+| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere); 201 ns at ss_cold and 184 ns at tt with the later 3.6 kOhm zero resistor |
 | wake                  | 1.5 us         | 0.67 us       | ss_hot_rlow    | met     |
 | active_current        | 600 uA         | 596.1 uA      | tt             | met     |
 | sleep_current         | 1 uA           | 0.62 uA       | ff_hot         | met     |
