@@ -2,8 +2,6 @@ ir_core dc transfer over all 256 codes
 *------------------------------------------------------------------------------
 * dc.sp   static transfer, linearity and line match
 *------------------------------------------------------------------------------
-.include $ROOT/spice/ir_core.spice
-
 * supplies and references
 Vdd   vdd  0  {vdd}
 Vref  vrs  0  0.6
@@ -19,54 +17,78 @@ Vten  tens 0  0
 Rten  tens tben  200
 
 * code pins
-* The sweep walks the 256 codes in Gray order, so each step flips one driver
-* and Newton mostly converges from the point before. A binary count flips up
-* to eight drivers at a carry, and at the slow corners every such point fell
-* back to gmin stepping; at ss, -40 C and 1.08 V about half of the single
-* flips still do. Each bit source gives bit b of step XOR step/2.
+* The sweep walks the 256 codes in Gray order, so each step flips one bit.
+* Point i of the sweep holds code i XOR i/2, whose bit b is bit b of i XOR
+* bit b+1 of i.
+.func bitof(n, w) {floor(n/w + 1e-3) - 2*floor(n/(2*w) + 1e-3)}
+.func gray(n, w)  {abs(bitof(n, w) - bitof(n, 2*w))}
 Vstep step 0  0
-B7    s7 0  V = {vdd}*abs((floor(v(step)/128 + 1e-3) - 2*floor(v(step)/256 + 1e-3)) - (floor(v(step)/256 + 1e-3) - 2*floor(v(step)/512 + 1e-3)))
-B6    s6 0  V = {vdd}*abs((floor(v(step)/64 + 1e-3) - 2*floor(v(step)/128 + 1e-3)) - (floor(v(step)/128 + 1e-3) - 2*floor(v(step)/256 + 1e-3)))
-B5    s5 0  V = {vdd}*abs((floor(v(step)/32 + 1e-3) - 2*floor(v(step)/64 + 1e-3)) - (floor(v(step)/64 + 1e-3) - 2*floor(v(step)/128 + 1e-3)))
-B4    s4 0  V = {vdd}*abs((floor(v(step)/16 + 1e-3) - 2*floor(v(step)/32 + 1e-3)) - (floor(v(step)/32 + 1e-3) - 2*floor(v(step)/64 + 1e-3)))
-B3    s3 0  V = {vdd}*abs((floor(v(step)/8 + 1e-3) - 2*floor(v(step)/16 + 1e-3)) - (floor(v(step)/16 + 1e-3) - 2*floor(v(step)/32 + 1e-3)))
-B2    s2 0  V = {vdd}*abs((floor(v(step)/4 + 1e-3) - 2*floor(v(step)/8 + 1e-3)) - (floor(v(step)/8 + 1e-3) - 2*floor(v(step)/16 + 1e-3)))
-B1    s1 0  V = {vdd}*abs((floor(v(step)/2 + 1e-3) - 2*floor(v(step)/4 + 1e-3)) - (floor(v(step)/4 + 1e-3) - 2*floor(v(step)/8 + 1e-3)))
-B0    s0 0  V = {vdd}*abs((floor(v(step)/1 + 1e-3) - 2*floor(v(step)/2 + 1e-3)) - (floor(v(step)/2 + 1e-3) - 2*floor(v(step)/4 + 1e-3)))
-R7    s7 c7  200
-R6    s6 c6  200
-R5    s5 c5  200
-R4    s4 c4  200
-R3    s3 c3  200
-R2    s2 c2  200
-R1    s1 c1  200
-R0    s0 c0  200
 
-* device and loads
-Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd 0  ir_core
+* core
+* The wiring is that of ir_core, except that the switch drivers are ideal
+* sources at the gate-rail level. At each flip of a real driver Newton
+* failed and the sweep fell back to a fresh operating point, about 2 s a
+* code at ss_cold, and it still did with the drivers' outputs clamped to the
+* rails; PSP has no Newton limiting. In dc a driver output sits on vg or
+* vss within microvolts, so the transfer is the same. The transient benches
+* hold the real drivers.
+Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
+Xvi    root sr sr vtap10 iref nb pb vdd 0  ir_vi
+Xlad   sum dump root vg 0
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
+Xiv    sum sum vtap35 out nb pb vdd 0  ir_iv
+Xdump  sum dump dump iref
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 nb pb vdd 0  ir_dump
+Xtbus  out tbus tben vdd 0  ir_tbus
+Cw_sum sum  0  20f
+Cw_out out  0  20f
+
+* switch drivers
+* sw follows the bit and swb its inverse. In dc the inverses that steer the
+* bank equal them (swn is swb, swbn is sw).
+Bsw7  sw7  0  V = v(vg)*gray(v(step), 128)
+Bswb7 swb7 0  V = v(vg)*(1 - gray(v(step), 128))
+Bsw6  sw6  0  V = v(vg)*gray(v(step), 64)
+Bswb6 swb6 0  V = v(vg)*(1 - gray(v(step), 64))
+Bsw5  sw5  0  V = v(vg)*gray(v(step), 32)
+Bswb5 swb5 0  V = v(vg)*(1 - gray(v(step), 32))
+Bsw4  sw4  0  V = v(vg)*gray(v(step), 16)
+Bswb4 swb4 0  V = v(vg)*(1 - gray(v(step), 16))
+Bsw3  sw3  0  V = v(vg)*gray(v(step), 8)
+Bswb3 swb3 0  V = v(vg)*(1 - gray(v(step), 8))
+Bsw2  sw2  0  V = v(vg)*gray(v(step), 4)
+Bswb2 swb2 0  V = v(vg)*(1 - gray(v(step), 4))
+Bsw1  sw1  0  V = v(vg)*gray(v(step), 2)
+Bswb1 swb1 0  V = v(vg)*(1 - gray(v(step), 2))
+Bsw0  sw0  0  V = v(vg)*gray(v(step), 1)
+Bswb0 swb0 0  V = v(vg)*(1 - gray(v(step), 1))
+
+* loads
 Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
 * solver
-* Where a driver flip still defeats Newton, the gmin-stepping fallback takes
-* a tenth of the time with KLU, and the levels agree with the default solver
-* within a few microvolts. The replica and diode nodes of the ladder and
-* some label pieces of its extraction carry no more than nanoamperes, and
-* KLU found them singular and lost the operating point in one run in ten;
-* 1 TOhm shunts (under 0.4 pA a node) hold them.
+* The replica and diode nodes of the ladder and some label pieces of its
+* extraction carry no more than nanoamperes, and KLU found them singular and
+* lost the operating point in one run in ten; 1 TOhm shunts (under 0.4 pA a
+* node) hold them.
 .option klu rshunt=1e12
 
 .control
 set num_threads=1
-save v(out) v(xdut.sum) v(xdut.dump)
+save v(out) v(sum) v(dump)
 dc vstep 0 255 1
 
 * codes in order
 * Point i of the sweep holds code i XOR i/2.
 let swept = v(out)
-let sums  = v(xdut.sum)
-let dmps  = v(xdut.dump)
+let sums  = v(sum)
+let dmps  = v(dump)
 let n     = length(swept)
 let vo    = vector(n)
 let vsum  = vector(n)

@@ -108,7 +108,7 @@ foreach code 0 128 255
       alterparam a$name = 1
       alterparam b$name = 0
       reset
-      ac dec 20 10 10g
+      ac dec 20 1k 1g
       let tv = -v($xn) / v($yn)
       set first = $curplot
 
@@ -116,7 +116,7 @@ foreach code 0 128 255
       alterparam a$name = 0
       alterparam b$name = 1
       reset
-      ac dec 20 10 10g
+      ac dec 20 1k 1g
       alterparam b$name = 0
       let ip = i(vp$name)
       let ti = (1 + ip) / ip

@@ -179,3 +179,27 @@ commit). A 3.1 kOhm zero resistor gave 205 ns, and 3.6 kOhm gave 197 ns at ff_ho
 tt, with the dump loop's margin up from 61.5 to 72 degrees at ff_hot and 83 degrees at tt, so the
 zero resistor is now 3.6 kOhm (rppd l=14u). That leaves 3 ns of margin at ff_hot, and the bank's
 timing against the legs' overlap is still the likely cause of the slow tail.
+
+## 19. DC sweep of 15 minutes on the extracted ladder
+
+With the extracted ladder the sweep fell back to a fresh operating point at every code at ss_cold
+(907 s) and at 141 of 256 codes at tt, in the clean-clone run of commit fec96cd with eight runs at
+once. Sixteen-code runs at ss_cold put the cause in the drivers. With the ladder's and the bank's
+switches held still, every flip of a real driver still fell back, and so it did with the drivers
+on an ideal supply, with their outputs clamped to the rails by behavioural sources, and with itl2
+at 150. With ideal drivers at the gate-rail level no code fell back. Other options tried on the
+same sixteen codes changed nothing: gmin, pivrel, vntol, abstol, gminsteps, shunts down to
+10 GOhm, and the bits moved in quarter steps (the half-way point failed outright). A transient
+staircase with a 50 ns step limit converged but took 2 s a code. PSP has no Newton limiting.
+
+The dc bench now drives the switches from ideal sources at the level of vg, since a driver's
+output sits on vg or vss within microvolts in dc, and the transient benches keep the real
+drivers. On the same circuit the sweep takes 12 s at ss_cold and gives INL 0.13822 LSB against
+0.13823, DNL 0.16293 LSB against 0.16295 and the same line offset of 0.03973 mV
+(`signoff sim signoff/intra_rung.toml dc --corner ss_cold --samples 0`).
+
+Without the drivers' 128 devices the mismatch generator hands other draws to the rest of the
+netlist. The 30-sample run at tt then gives 0.91 LSB of DNL and 1.17 LSB of INL at worst
+(samples 17 and 18, with line offsets of 0.38 and 0.59 mV), where the old netlist's draws gave
+0.66 and 1.10 LSB. Both rows follow the dump OTA's random offset (note 16).
+
