@@ -188,7 +188,10 @@ design now, and the table names the run that covers it.
        to gmin stepping at every code at the slow corners.
      - medium
      - Both planted faults run on the ladder alone. The sweep runs in Gray order on KLU with a
-       400 um gate-rail header and the bank on the drivers' own inverses (design note 13).
+       400 um gate-rail header and the bank on the drivers' own inverses (design note 13), and
+       its switches are driven from ideal sources at the gate-rail level, since every flip of a
+       real driver still sent Newton to a fresh operating point (design note 19). A sweep now
+       takes about 12 s.
      - .ci/run time
    * - R18
      - A failed meas of a phase keeps the loop before's value.

@@ -203,3 +203,16 @@ netlist. The 30-sample run at tt then gives 0.91 LSB of DNL and 1.17 LSB of INL 
 (samples 17 and 18, with line offsets of 0.38 and 0.59 mV), where the old netlist's draws gave
 0.66 and 1.10 LSB. Both rows follow the dump OTA's random offset (note 16).
 
+
+The loops bench was tried with the same ideal drivers: the I-V loop's margin fell by 0.9 to 1.9
+degrees against the real drivers' input load, so the loops bench keeps the real drivers.
+
+## 20. Settling of 201 ns at ss_cold with the 3.6 kOhm zero resistor
+
+After the dump loop's zero resistor went to 3.6 kOhm (note 18) the worst step moved to the
+full-scale rise at ss_cold, 201.1 ns in the clean-clone run of commit fec96cd, with 184 ns at tt.
+The tail there is the I-V loop's own, not the dump line's, so its feedback capacitor was tried:
+1.2 pF gave 244.1 ns and 1.0 pF 247.4 ns at ss_cold, and 1.0 pF left the I-V margin at 55.1
+degrees at ff_hot (`signoff sim signoff/intra_rung.toml settle --corner ss_cold --samples 0` on
+copies). A 2 ns step limit in the settle bench gave 203.4 ns, so the figure is not the
+simulator's. The capacitor stays as it was, and settling stays open at 201 ns.
