@@ -14,22 +14,35 @@
 XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
 
 * input pair
-* 2000 um2 per side. The n-well is tied to the common source, so sum sees
-* only part of the gate capacitance.
+* 2000 um2 per side, 0.07 mV sigma of offset. The n-well is tied to the
+* common source, so sum sees only part of the gate capacitance. Twice the
+* area would give 0.05 mV, but its drain capacitance on m and o cost 47 to
+* 87 ns of settling (design note 21).
 XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
 XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
 
 * mirror load
-* Larger devices put the mirror pole below the loop's crossover.
-XM3  m    m      vss  vss   sg13_lv_nmos  w=8u   l=8u
-XM4  o    m      vss  vss   sg13_lv_nmos  w=8u   l=8u
+* The mirror's share of the offset goes as its Vt sigma times gm over the
+* pair's gm, which at a fixed overdrive goes as 1/L: 0.23 mV at l=8u, an
+* estimated 0.12 mV at l=16u. Square, for a diode voltage near 0.39 V,
+* which leaves the pair about 0.2 V at ff_hot. l=32u met the offset too,
+* but its pole near 0.6 MHz, under the crossover, made settling 350 ns
+* (design note 21).
+XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
 
 * output stage
-* The sink is fourteen mirror units against a 140 uA PMOS source. With the
-* bank the sink carries the same current at every code, 10 uA a unit as in
-* the mirror, so the OTA output stays at the diode voltage. 140 uA keeps the
-* sink's gm near 0.94 mS at ff_hot, twice the ladder's mid-code conductance.
-XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=14
+* The sink works against a 140 uA PMOS source. With the bank it carries the
+* same current at every code, so the OTA output sits near one voltage, which
+* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so
+* every mV between them is about 0.01 mV of line offset. Sinks of 16u/16u
+* and 12u/12u units, which track the mirror best, put 4600 and 2200 um2 of
+* gate on o and cost 25 and 13 degrees of margin, so the sink is eighteen
+* 8u/8u units. Their diode voltage at 140 uA, estimated from runs of 14 and
+* 20 units alone, sits from -8.6 mV (ff, 85 C) to +10.6 mV (ss, -40 C) from
+* the mirror's. Its gm is about 1.05 mS at ff_hot, above twice the
+* ladder's mid-code conductance.
+XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
 XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 
 * compensation

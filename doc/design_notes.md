@@ -216,3 +216,41 @@ The tail there is the I-V loop's own, not the dump line's, so its feedback capac
 degrees at ff_hot (`signoff sim signoff/intra_rung.toml settle --corner ss_cold --samples 0` on
 copies). A 2 ns step limit in the settle bench gave 203.4 ns, so the figure is not the
 simulator's. The capacitor stays as it was, and settling stays open at 201 ns.
+
+## 21. Dump OTA random offset: third attempt, a long mirror
+
+Note 16's two attempts (three times the pair area, four times the mirror area with the sink made of
+mirror units) left 0.15 and 0.13 mV of sigma. The mirror's share of the offset is its Vt sigma times
+its gm over the pair's gm. At a fixed overdrive gm is fixed and the Vt sigma falls as 1/L, so only
+the mirror's length helps, and its width sets the diode voltage, which the pair's headroom bounds
+(0.2 V of source-drain voltage at ff_hot with the 8u/8u mirror). Diode runs of single devices at
+10 uA (ss, tt and ff models at -40, 27 and 85 C) gave that product as 38.7, 19.6 and 13.1 for
+square devices of l=8u, 16u and 24u, with diode voltages of 0.418, 0.388 and 0.371 V at tt.
+
+The mirror and the sink were tried in several forms on copies of the tree
+(`signoff sim signoff/intra_rung.toml dc|loops|settle --corner C`, dc with 30 samples at tt):
+
+| Pair, mirror, sink                         | inl / dnl, 30 samples | dump margin, ff_hot | settling ff_hot / ss_cold |
+|--------------------------------------------|-----------------------|---------------------|---------------------------|
+| m=50, 8u/8u, fourteen 8u/8u (before)        | 1.17 / 0.91 LSB        | 72.4 deg            | 197 / 201 ns              |
+| m=100, 32u/32u, fourteen 32u/32u            | 0.37 / 0.69 LSB        | 2.4 deg             | not run                   |
+| m=50, 24u/24u, fourteen 24u/24u             | not run                | 18.1 deg            | not run                   |
+| m=100, 32u/32u, twenty-four 8u/8u           | not run                | 55.5 deg            | 352 / 219 ns              |
+| m=100, 32u/32u, eighteen 16u/16u            | 0.40 / 0.70 LSB        | 30.2 deg            | 448 / 304 ns              |
+| m=100, 16u/16u, seventeen 8u/8u             | 0.48 / 0.73 LSB        | 55.2 deg            | 274 / 260 ns              |
+| m=50, 16u/16u, seventeen 8u/8u              | 0.53 / 0.73 LSB        | 64.2 deg            | 227 / 173 ns              |
+| m=50, 16u/16u, fifteen 12u/12u              | not run                | 51.2 deg            | not run                   |
+
+A sink made of the mirror's own units holds 8000 to 14000 um2 of gate on the OTA output and the dump
+loop loses its margin, and a 32u/32u mirror puts its pole near 0.6 MHz, below the crossover, which
+leaves a slow tail. The sink therefore stays small and is sized for its diode voltage to sit near the
+mirror's. The OTA's gain is only 100 to 130 (the mirror's drain conductance at ff_hot is 1.4 uS
+against the pair's 0.43 uS in a run of the OTA alone), so each mV between the two is about 0.01 mV of
+line offset: seventeen 8u/8u units gave 0.147 mV at ss_cold. A cascode on the mirror found no room,
+since the OTA output sits at 0.32 V at ff_hot, and left its cascode devices in triode. Eighteen units
+centre the difference over the corners.
+
+The design takes the last-but-one form with eighteen sink units. Both mismatch rows are then met at
+tt, and settling, already open at 201 ns, grows at ff_hot, where the mirror's pole near 2.5 MHz now
+sits close to the crossover. A 4.4 kOhm zero resistor gave 216 ns at ff_hot but 281 ns at ss_cold,
+and a 15 pF Miller capacitor 242 and 177 ns.
