@@ -28,15 +28,15 @@ and the run that now covers it.
    * - R2
      - One gain stage leaves a code-dependent line offset of 0.25 to 0.6 mV.
      - high
-     - Two stages, with the output sink made of the OTA mirror's own unit so that the OTA output
-       sits at the mirror's diode voltage.
+     - Two stages, with the output sink sized so that the OTA output sits at the mirror's diode
+       voltage (first of the mirror's own units, now of 8u/8u units beside a 16u/16u mirror,
+       section 4.2).
      - line_match at all five corners
    * - R3
      - A 0.5 mV (3 sigma) dump offset fails INL in most mismatch seeds.
      - high
-     - 2000 um2 input devices with the n-well tied to the pair's source. The mirror is limited to
-       64 um2 per device, because a larger one puts its pole below the loop's crossover, so the
-       offset budget is not met by sizing alone (see 4.2).
+     - 2000 um2 input devices with the n-well tied to the pair's source, and a 16u/16u mirror,
+       whose share of the offset is half that of the first 8u/8u mirror (see 4.2).
      - inl_mismatch, dnl_mismatch
    * - R4
      - The slow, low-rppd crossings can pull the root to the 0.1 V node.
@@ -165,7 +165,8 @@ design now, and the table names the run that covers it.
      - Thirds of each limit cannot close at the least-drop corner.
      - medium
      - Budgets per run: 0.05 mV systematic and 0.06 mV sigma random line offset, 20 % leakage
-       residual. The random budget is not met yet (section 4.2).
+       residual. A 16u/16u mirror in the dump OTA meets inl_mismatch; the systematic offset is
+       up to 0.11 mV and the least-drop INL over 30 samples 1.06 LSB (section 4.2).
      - inl_mismatch, inl_least_drop_mismatch, line_match
    * - R14
      - The ladder alone gives 2.34 LSB of DNL at ff_hot from gate tunnelling.
@@ -214,12 +215,17 @@ against a fixed PMOS source, an inverting stage that takes a Miller capacitor.
 4.2 Offset against speed
 ------------------------
 
-The dump OTA's mirror sets both its input-referred offset and the pole that limits the loop,
-because the sink is made of mirror units so that the OTA output sits at the mirror's diode
-voltage. With the bank the systematic line offset is 0.02 to 0.05 mV at every corner, within its
-budget, but thirty seeds of the cell alone give 0.19 mV sigma of random offset against 0.06 mV.
-Larger pairs and mirrors were tried (design note 16). This is the design's main open risk and is
-tracked by the mismatch rows.
+The dump OTA's mirror sets both its input-referred offset and a pole inside the dump loop. With
+8u/8u mirror devices and the sink made of the same units, the systematic line offset was 0.02 to
+0.05 mV at every corner, but the random offset was about 0.19 mV sigma against 0.06 mV, and
+inl_mismatch missed at 1.17 LSB. The mirror's share of the offset falls as 1/L at a fixed
+overdrive, so the mirror is now 16u/16u, and the sink is eighteen 8u/8u units sized to sit near
+the mirror's diode voltage, since a sink of 16u/16u units puts too much gate on the OTA output
+(design note 21). Both mismatch rows at tt are then met (0.77 LSB of DNL and 0.63 LSB of INL),
+the least-drop INL over 30 samples falls from 2.17 to 1.06 LSB, and the systematic line offset
+grows to at most 0.11 mV (ss_cold). The mirror's slower pole leaves a tail on the steps to low
+codes, so settling grows from 201 to 227 ns (ff_hot); both misses stay in signoff/pending. These
+figures come from a `signoff run` of the three configurations on a copy of commit 48870de.
 
 4.3 Gate-leakage cancellation
 -----------------------------

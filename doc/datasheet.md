@@ -52,8 +52,9 @@ is routed to the output line loses a nearly fixed share of it. Two units with th
 a replica, held near the ladder's channel potential by a pMOS with its gate at vss, and one copy a
 leg, sized to that bit's loss, draws the loss from the line that the leg is on.
 
-The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs, driving a Miller-compensated
-nMOS sink (140 uA, 0.95 mS at ff_hot) against a fixed PMOS source. A feed-forward bank of PMOS
+The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
+driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, about 1.05 mS at ff_hot)
+against a fixed PMOS source. A feed-forward bank of PMOS
 sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
 feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
 current at every code and a code change does not step the loop. The bank's halves follow the legs
@@ -63,9 +64,11 @@ The specification describes the buffer as a five-transistor OTA driving a PMOS s
 unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0.2 to 0.5 V away
 from the OTA mirror's diode voltage over the corners and supplies, which costs about 1 mV of
 systematic line offset for every 0.1 V against the 0.2 mV limit, and at ff_hot that gate voltage
-is beyond the OTA's output range. The built buffer therefore drives an nMOS sink made of its own
-mirror's unit, so that its output sits at the diode voltage, and the PMOS source supplies a fixed
-current.
+is beyond the OTA's output range. The built buffer therefore drives an nMOS sink sized so that its
+gate sits within about 10 mV of the mirror's diode voltage over the corners, and the PMOS source
+supplies a fixed current. The sink is not made of the mirror's own 16u/16u units, whose gate area
+on the OTA output would cost 25 degrees of the dump loop's margin; the remaining difference gives
+up to 0.11 mV of systematic line offset (ss_cold).
 
 ### 3.2 Power-down
 

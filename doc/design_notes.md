@@ -250,7 +250,21 @@ line offset: seventeen 8u/8u units gave 0.147 mV at ss_cold. A cascode on the mi
 since the OTA output sits at 0.32 V at ff_hot, and left its cascode devices in triode. Eighteen units
 centre the difference over the corners.
 
-The design takes the last-but-one form with eighteen sink units. Both mismatch rows are then met at
-tt, and settling, already open at 201 ns, grows at ff_hot, where the mirror's pole near 2.5 MHz now
-sits close to the crossover. A 4.4 kOhm zero resistor gave 216 ns at ff_hot but 281 ns at ss_cold,
-and a 15 pF Miller capacitor 242 and 177 ns.
+The design takes the last-but-one form with eighteen sink units. In a `signoff run` of the three
+configurations on a copy of commit 48870de, dnl_mismatch is 0.77 LSB and inl_mismatch 0.63 LSB at
+tt (samples 17 and 18), the least-drop INL over 30 samples 1.06 LSB (from 2.17) and its DNL
+0.73 LSB, and line_match at most 0.11 mV (ss_cold). Settling, already open at 201 ns, is 227 ns at
+ff_hot and 217 ns at ss_cold. The step waveforms at ff_hot show why: from 80 ns after the 255 to
+85 step the OTA output has settled to 0.04 mV, but the lines stay apart by 1.4 mV and close with
+a time constant of about 85 ns, the mirror node's, and the output follows at 1.6 LSB per mV. The
+8u/8u mirror's deck at the same corner closes the same gap with about 50 ns. A 12u/16u mirror
+with thirteen sink units (a quarter less gate on the mirror node) gave 228 ns at ff_hot, 169 ns
+at ss_cold and 193 ns at tt, a 4.0 kOhm zero resistor 219 and 230 ns (edited copies of that
+run's decks).
+
+For the least-drop INL over 30 samples three forms were run
+(`signoff sim signoff/intra_rung_crossings.toml dc` on copies): the built one gives 1.06 LSB, a
+pair of 10u/8u devices 1.23 LSB (with 46 degrees of dump margin at ff_hot and
+336 ns of settling), and a pair of twice the area at l=4u 0.82 LSB, which meets the row but makes
+settling 274 ns at ff_hot and 260 ns at ss_cold, beyond the 250 ns of one update at 4 MS/s. The
+built form keeps the speed, and inl_least_drop_mismatch stays open at 1.06 LSB.
