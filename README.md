@@ -24,54 +24,51 @@ replica of the ladder's gate tunnelling returns each set bit's loss to the outpu
 ## Results
 
 The table below gives each row of the sign-off limits with its worst figure over the five corners (tt,
-ss_cold, ss_cold_rlow, ss_hot_rlow, ff_hot) and the corner where it falls. The figures come from
-`signoff run signoff/intra_rung.toml` in `.ci/run` on a clean clone of commit a339a5f (2026-12-25),
-with the ladder extracted from its drawn layout (wire, via and contact resistance) and every other
-block as its transistor schematic. The least-drop rows come from `signoff run
-signoff/intra_rung_crossings.toml` in the same run, which was stopped with one of its 31 runs
-unfinished, and ladder_dnl from `signoff run signoff/ladder.toml` on the extraction of the same
-ladder files (SIGNOFF PASS, with DRC, LVS and both faults). No figure comes from a model. Rows that
-miss stand in signoff/pending with their reason. Two later commits changed the dump buffer's zero resistor
-from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench. A clean-clone `.ci/run` of commit
-fe979e1, which has both, gave the same dc figures within 0.01 LSB, every one of the 30 samples at
-tt converging (dnl_mismatch 0.66 LSB, inl_mismatch 1.10 LSB), settling of 201 ns at ss_cold and
-184 ns at tt, and wake within 0.63 us; it had not finished its other benches when this was
-written. A single-corner run gives 197 ns of settling and 72 degrees of dump margin at ff_hot
-with the new resistor.
+ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot) and the corner where it falls. The figures come from
+`.ci/run` on a clean clone of commit 7c012e9 (2026-12-25), which ran `signoff run` on
+signoff/intra_rung.toml (SIGNOFF OPEN), signoff/intra_rung_crossings.toml (the least-drop rows,
+SIGNOFF OPEN) and signoff/ladder.toml (ladder_dnl, SIGNOFF PASS with DRC, LVS and both faults),
+and took 15 min 46 s on eight cores. Every figure is simulated on the ladder extracted from its
+drawn layout (wire, via and contact resistance) with every other block as its transistor
+schematic; none comes from a model. Rows that miss stand in signoff/pending with their reason,
+and the design notes keep each attempt. `make crossings` ran the blocks at the range crossings
+outside CI on commit 48870de, whose circuit is the same; doc/crossings.md holds its table, with
+two misses.
 
 | Row                   | Limit          | Worst figure  | Corner         | Status  |
 |-----------------------|----------------|---------------|----------------|---------|
-| dnl                   | 0.8 LSB        | 0.185 LSB     | ss_cold_rlow   | met     |
-| dnl_mismatch          | 0.8 LSB        | 0.66 LSB in 30 samples | tt    | met in the run of commit fe979e1, with the 1 TOhm shunts |
-| inl                   | 1.0 LSB        | 0.138 LSB     | ss_cold        | met     |
-| inl_mismatch          | 1.0 LSB        | 1.10 LSB in 29 samples | tt    | missed, and sample 28 fails its operating point |
+| dnl                   | 0.8 LSB        | 0.185 LSB     | ff_hot         | met     |
+| dnl_mismatch          | 0.8 LSB        | 0.772 LSB in 30 samples | tt, sample 17 | met |
+| inl                   | 1.0 LSB        | 0.271 LSB     | ss_cold        | met     |
+| inl_mismatch          | 1.0 LSB        | 0.626 LSB in 30 samples | tt, sample 18 | met |
 | monotonic             | 0 codes        | 0             | all            | met     |
-| line_match            | 0.2 mV         | 0.050 mV      | ss_hot_rlow    | met     |
+| line_match            | 0.2 mV         | 0.110 mV      | ss_cold        | met     |
 | zero_scale            | 0.34-0.36 V    | 0.3455 V      | ff_hot         | met     |
 | full_scale            | 0.825-0.875 V  | 0.8336 V      | ss_hot_rlow    | met     |
-| settling              | 200 ns         | 231 ns        | ff_hot         | missed (152 to 197 elsewhere); 201 ns at ss_cold and 184 ns at tt with the later 3.6 kOhm zero resistor |
-| wake                  | 1.5 us         | 0.67 us       | ss_hot_rlow    | met     |
+| settling              | 200 ns         | 227 ns        | ff_hot         | missed (128 to 217 ns elsewhere) |
+| wake                  | 1.5 us         | 0.74 us       | ss_hot_rlow    | met     |
 | active_current        | 600 uA         | 596.1 uA      | tt             | met     |
 | sleep_current         | 1 uA           | 0.62 uA       | ff_hot         | met     |
 | vi_phase_margin       | 50 deg         | 60.4 deg      | ss_cold        | met     |
-| iv_phase_margin       | 50 deg         | 63.8 deg      | ff_hot         | met     |
-| dump_phase_margin     | 50 deg         | 61.5 deg      | ff_hot         | met     |
-| convert_typical       | 1.5 LSB        | 0.43 LSB      | tt             | met     |
-| convert               | 1.5 LSB        | 0.59 LSB      | ss_cold        | met     |
-| inl_stretch           | 0.5 LSB        | 0.138 LSB     | ss_cold        | stretch, met |
-| wake_stretch          | 0.5 us         | 0.67 us       | ss_hot_rlow    | stretch, missed |
+| iv_phase_margin       | 50 deg         | 64.1 deg      | ff_hot         | met     |
+| dump_phase_margin     | 50 deg         | 64.3 deg      | ff_hot         | met     |
+| convert_typical       | 1.5 LSB        | 0.51 LSB      | tt             | met     |
+| convert               | 1.5 LSB        | 0.51 LSB      | tt             | met (0.21 to 0.45 LSB elsewhere) |
+| inl_stretch           | 0.5 LSB        | 0.271 LSB     | ss_cold        | stretch, met |
+| wake_stretch          | 0.5 us         | 0.74 us       | ss_hot_rlow    | stretch, missed |
 | ladder_dnl            | 0.8 LSB        | 0.215 LSB     | ff_hot         | met, with DRC and LVS clean |
-| dnl_least_drop        | 0.8 LSB        | 0.137 LSB     | ff_cold_rhigh  | met     |
-| inl_least_drop        | 1.0 LSB        | 0.142 LSB     | ff_cold_rhigh  | met     |
-| line_match_least_drop | 0.2 mV         | 0.021 mV      | ff_cold_rhigh  | met     |
-| dnl_least_drop_mismatch | 0.8 LSB      | 0.92 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
-| inl_least_drop_mismatch | 1.0 LSB      | 2.18 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
+| dnl_least_drop        | 0.8 LSB        | 0.145 LSB     | ff_cold_rhigh  | met     |
+| inl_least_drop        | 1.0 LSB        | 0.156 LSB     | ff_cold_rhigh  | met     |
+| line_match_least_drop | 0.2 mV         | 0.026 mV      | ff_cold_rhigh  | met     |
+| dnl_least_drop_mismatch | 0.8 LSB      | 0.731 LSB in 30 samples | ff_cold_rhigh, sample 17 | met |
+| inl_least_drop_mismatch | 1.0 LSB      | 1.059 LSB in 30 samples | ff_cold_rhigh, sample 18 | missed |
 | sfdr, model_match     |                | not built     |                | pending |
 | ctrl and flow rows    |                | not built     |                | pending |
 
 The ladder alone goes from 2.34 LSB of DNL at ff_hot without its leakage cancellation to 0.074 LSB
-with it on the schematic, and 0.215 LSB on the extraction. The dc bench takes 1 to 6 minutes a run,
-so `.ci/run` took longer than the 30 minutes it aims at here (signoff/pending, ci_time).
+with it on the schematic, and 0.215 LSB on the extraction. The dc bench drives the switches from
+ideal sources at the gate-rail level and takes about 12 s a sweep; the configurations' simulations
+add up to about 110 CPU minutes (timed from the run folders of a run of commit 48870de).
 
 ## Set-up
 

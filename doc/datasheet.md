@@ -97,7 +97,7 @@ The cells are listed below, each in spice/.
 | ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
 | ir_drivers | eight make-before-break driver pairs on vg, with the inverses for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
-| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
+| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs and a 16u/16u mirror, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
 | ir_ctrl    | test controller, SystemVerilog, run through d_cosim with the kit's sg13g2_buf_2 outputs |
 
@@ -140,47 +140,45 @@ and the project's own measurement finds the worst N+ area 8.45 um from a substra
 
 ## 7. Results
 
-The figures below come from `.ci/run` on a clean clone of commit a339a5f (2026-12-25), which runs
-`signoff run` on signoff/intra_rung.toml and signoff/intra_rung_crossings.toml; the second was
-stopped with one of its 31 runs unfinished. ladder_dnl comes from `signoff run
-signoff/ladder.toml` on the extraction of the same ladder files. Each figure comes from the
-extracted ladder with the transistor schematic of every other block; none comes from a model. Two later commits changed the dump buffer's zero resistor
-from 2.1 to 3.6 kOhm and added 1 TOhm shunts to the dc bench. A clean-clone `.ci/run` of commit
-fe979e1, which has both, gave the same dc figures within 0.01 LSB, every one of the 30 samples at
-tt converging (dnl_mismatch 0.66 LSB, inl_mismatch 1.10 LSB), settling of 201 ns at ss_cold and
-184 ns at tt, and wake within 0.63 us; it had not finished its other benches when this was
-written. A single-corner run gives 197 ns of settling and 72 degrees of dump margin at ff_hot
-with the new resistor.
+The figures below come from `.ci/run` on a clean clone of commit 7c012e9 (2026-12-25), which runs
+`signoff run` on signoff/intra_rung.toml, signoff/intra_rung_crossings.toml (the least-drop rows)
+and signoff/ladder.toml (ladder_dnl). Each figure comes from the extracted ladder with the
+transistor schematic of every other block; none comes from a model. The corner is where the
+figure is worst; mismatch rows name their worst sample.
 
-| Row               | Limit          | Worst figure             | Corner        | Status  |
-|-------------------|----------------|--------------------------|---------------|---------|
-| dnl               | 0.8 LSB        | 0.185 LSB                | ss_cold_rlow  | met     |
-| dnl_mismatch      | 0.8 LSB        | 0.66 LSB in 30 samples   | tt            | met in the run of commit fe979e1, with the 1 TOhm shunts |
-| inl               | 1.0 LSB        | 0.138 LSB                | ss_cold       | met     |
-| inl_mismatch      | 1.0 LSB        | 1.10 LSB in 29 of 30 samples | tt        | missed  |
-| monotonic         | 0 codes        | 0                        | all           | met     |
-| line_match        | 0.2 mV         | 0.050 mV                 | ss_hot_rlow   | met     |
-| zero_scale        | 0.34 to 0.36 V | 0.3455 V                 | ff_hot        | met     |
-| full_scale        | 0.825 to 0.875 V | 0.8336 V               | ss_hot_rlow   | met     |
-| settling          | 200 ns         | 231 ns                   | ff_hot        | missed; 201 ns at ss_cold and 184 ns at tt with the later 3.6 kOhm zero resistor |
-| wake              | 1.5 us         | 0.67 us                  | ss_hot_rlow   | met     |
-| active_current    | 600 uA         | 596.1 uA                 | tt            | met     |
-| sleep_current     | 1 uA           | 0.62 uA                  | ff_hot        | met     |
-| vi_phase_margin   | 50 deg         | 60.4 deg                 | ss_cold       | met     |
-| iv_phase_margin   | 50 deg         | 63.8 deg                 | ff_hot        | met     |
-| dump_phase_margin | 50 deg         | 61.5 deg                 | ff_hot        | met     |
-| convert_typical   | 1.5 LSB        | 0.43 LSB                 | tt            | met     |
-| convert           | 1.5 LSB        | 0.59 LSB                 | ss_cold       | met     |
-| ladder_dnl        | 0.8 LSB        | 0.215 LSB                | ff_hot        | met     |
-| inl_stretch       | 0.5 LSB        | 0.138 LSB                | ss_cold       | stretch, met |
-| wake_stretch      | 0.5 us         | 0.67 us                  | ss_hot_rlow   | stretch, missed |
-| dnl_least_drop        | 0.8 LSB        | 0.137 LSB     | ff_cold_rhigh  | met     |
-| inl_least_drop        | 1.0 LSB        | 0.142 LSB     | ff_cold_rhigh  | met     |
-| line_match_least_drop | 0.2 mV         | 0.021 mV      | ff_cold_rhigh  | met     |
-| dnl_least_drop_mismatch | 0.8 LSB      | 0.92 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
-| inl_least_drop_mismatch | 1.0 LSB      | 2.18 LSB in 21 samples | ff_cold_rhigh | missed, and 8 samples lost their operating point |
-| sfdr              | 44 dBc         | not built                |               | pending |
-| model_match       | 0.5 LSB        | not built                |               | pending |
+| Row                   | Limit          | Worst figure  | Corner         | Status  |
+|-----------------------|----------------|---------------|----------------|---------|
+| dnl                   | 0.8 LSB        | 0.185 LSB     | ff_hot         | met     |
+| dnl_mismatch          | 0.8 LSB        | 0.772 LSB in 30 samples | tt, sample 17 | met |
+| inl                   | 1.0 LSB        | 0.271 LSB     | ss_cold        | met     |
+| inl_mismatch          | 1.0 LSB        | 0.626 LSB in 30 samples | tt, sample 18 | met |
+| monotonic             | 0 codes        | 0             | all            | met     |
+| line_match            | 0.2 mV         | 0.110 mV      | ss_cold        | met     |
+| zero_scale            | 0.34-0.36 V    | 0.3455 V      | ff_hot         | met     |
+| full_scale            | 0.825-0.875 V  | 0.8336 V      | ss_hot_rlow    | met     |
+| settling              | 200 ns         | 227 ns        | ff_hot         | missed (128 to 217 ns elsewhere) |
+| wake                  | 1.5 us         | 0.74 us       | ss_hot_rlow    | met     |
+| active_current        | 600 uA         | 596.1 uA      | tt             | met     |
+| sleep_current         | 1 uA           | 0.62 uA       | ff_hot         | met     |
+| vi_phase_margin       | 50 deg         | 60.4 deg      | ss_cold        | met     |
+| iv_phase_margin       | 50 deg         | 64.1 deg      | ff_hot         | met     |
+| dump_phase_margin     | 50 deg         | 64.3 deg      | ff_hot         | met     |
+| convert_typical       | 1.5 LSB        | 0.51 LSB      | tt             | met     |
+| convert               | 1.5 LSB        | 0.51 LSB      | tt             | met (0.21 to 0.45 LSB elsewhere) |
+| inl_stretch           | 0.5 LSB        | 0.271 LSB     | ss_cold        | stretch, met |
+| wake_stretch          | 0.5 us         | 0.74 us       | ss_hot_rlow    | stretch, missed |
+| ladder_dnl            | 0.8 LSB        | 0.215 LSB     | ff_hot         | met, with DRC and LVS clean |
+| dnl_least_drop        | 0.8 LSB        | 0.145 LSB     | ff_cold_rhigh  | met     |
+| inl_least_drop        | 1.0 LSB        | 0.156 LSB     | ff_cold_rhigh  | met     |
+| line_match_least_drop | 0.2 mV         | 0.026 mV      | ff_cold_rhigh  | met     |
+| dnl_least_drop_mismatch | 0.8 LSB      | 0.731 LSB in 30 samples | ff_cold_rhigh, sample 17 | met |
+| inl_least_drop_mismatch | 1.0 LSB      | 1.059 LSB in 30 samples | ff_cold_rhigh, sample 18 | missed |
+| sfdr, model_match     |                | not built     |                | pending |
+| ctrl and flow rows    |                | not built     |                | pending |
 
 The open rows stand in signoff/pending with their reasons, and the design notes keep each attempt.
-Noise has not been estimated yet.
+The 16u/16u mirror of the dump OTA meets both mismatch rows at tt but leaves a slower tail on the
+steps to low codes, so settling is 227 ns at ff_hot (design note 21). At the range crossings
+outside CI (doc/crossings.md, commit 48870de) the dc bench's DNL over 30 samples at ss_cold_rlow
+is 0.84 LSB and settling at ff, 85 C, 1.32 V with wcs rppd is 249 ns; both miss. Noise has not
+been estimated yet.
