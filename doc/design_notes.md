@@ -268,3 +268,13 @@ pair of 10u/8u devices 1.23 LSB (with 46 degrees of dump margin at ff_hot and
 336 ns of settling), and a pair of twice the area at l=4u 0.82 LSB, which meets the row but makes
 settling 274 ns at ff_hot and 260 ns at ss_cold, beyond the 250 ns of one update at 4 MS/s. The
 built form keeps the speed, and inl_least_drop_mismatch stays open at 1.06 LSB.
+
+Not tried yet: a folded-cascode dump OTA. Its offset-setting devices, the bottom current sinks,
+sit on a fixed bias, so they can be made long and large without a pole in the signal path, and its
+gain (estimated above 1000) would free the sink from matching the mirror's diode voltage. Sized by
+hand, bottoms of about 4000 um2 each at 12 uA, a pair of twice today's area and a cascoded pMOS top
+mirror of small devices would give about 0.08 mV sigma with the top mirror's pole above 4 MHz. It
+needs two cascode bias branches and the folding current, about 11 uA against the 3.9 uA left under
+the active-current limit, so the dump source would fall to about 125 uA, and at ff_hot the
+output must reach down to the sink's gate voltage near 0.37 V above a folding node near 0.27 V.
+These are estimates from the device runs above, not simulations of the circuit.
