@@ -269,12 +269,15 @@ pair of 10u/8u devices 1.23 LSB (with 46 degrees of dump margin at ff_hot and
 settling 274 ns at ff_hot and 260 ns at ss_cold, beyond the 250 ns of one update at 4 MS/s. The
 built form keeps the speed, and inl_least_drop_mismatch stays open at 1.06 LSB.
 
-Not tried yet: a folded-cascode dump OTA. Its offset-setting devices, the bottom current sinks,
-sit on a fixed bias, so they can be made long and large without a pole in the signal path, and its
-gain (estimated above 1000) would free the sink from matching the mirror's diode voltage. Sized by
-hand, bottoms of about 4000 um2 each at 12 uA, a pair of twice today's area and a cascoded pMOS top
-mirror of small devices would give about 0.08 mV sigma with the top mirror's pole above 4 MHz. It
-needs two cascode bias branches and the folding current, about 11 uA against the 3.9 uA left under
-the active-current limit, so the dump source would fall to about 125 uA, and at ff_hot the
-output must reach down to the sink's gate voltage near 0.37 V above a folding node near 0.27 V.
-These are estimates from the device runs above, not simulations of the circuit.
+A folded-cascode dump OTA was looked at next, since its bottom current sinks sit on a fixed bias
+and can be made long and large without a pole in the signal path, and its gain would free the sink
+from matching the mirror's diode voltage. A first cut on a copy of the tree (pair of twice today's
+area, 30u/50u bottoms at 13 uA, nMOS cascodes on the bottoms' bias, a low-voltage cascode pMOS top
+mirror of 4u/10u devices) held its operating point at tt and ff_hot but left its top mirror's
+diode at 0.24 to 0.32 V and 7 mV of offset at ss_hot_rlow (`signoff sim signoff/intra_rung.toml
+opdump`, a scratch operating-point deck). Its top mirror then sets the same trade as the 5T mirror:
+pMOS diodes at 3 uA (ss, tt and ff at -40, 27 and 85 C) need about 128 um2 each for 0.03 mV of
+offset, at 28 uS, which puts its pole near 1.7 MHz, no faster than today's 16u/16u mirror, and a
+smaller top mirror needs a source-gate voltage of 0.9 V or more, beyond the headroom at ss_cold.
+So the form was not taken further; the trade is the mirror's current, and the active-current
+limit leaves 3.9 uA.
