@@ -278,6 +278,7 @@ diode at 0.24 to 0.32 V and 7 mV of offset at ss_hot_rlow (`signoff sim signoff/
 opdump`, a scratch operating-point deck). Its top mirror then sets the same trade as the 5T mirror:
 pMOS diodes at 3 uA (ss, tt and ff at -40, 27 and 85 C) need about 128 um2 each for 0.03 mV of
 offset, at 28 uS, which puts its pole near 1.7 MHz, no faster than today's 16u/16u mirror, and a
-smaller top mirror needs a source-gate voltage of 0.9 V or more, beyond the headroom at ss_cold.
+smaller top mirror needs 0.8 V of source-gate voltage or more (4u/10u: 0.80 V at ss, -40 C),
+beyond the headroom at ss_cold.
 So the form was not taken further; the trade is the mirror's current, and the active-current
 limit leaves 3.9 uA.
