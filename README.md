@@ -28,7 +28,8 @@ ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot) and the corner where it falls. Th
 `.ci/run` on a clean clone of commit 7c012e9 (2026-12-25), which ran `signoff run` on
 signoff/intra_rung.toml (SIGNOFF OPEN), signoff/intra_rung_crossings.toml (the least-drop rows,
 SIGNOFF OPEN) and signoff/ladder.toml (ladder_dnl, SIGNOFF PASS with DRC, LVS and both faults),
-and took 15 min 46 s on eight cores. Every figure is simulated on the ladder extracted from its
+and took 15 min 46 s on eight cores. A clean-clone `.ci/run` of commit b85736e held to two cores
+(taskset) gave the same verdicts in 52 min 38 s. Every figure is simulated on the ladder extracted from its
 drawn layout (wire, via and contact resistance) with every other block as its transistor
 schematic; none comes from a model. Rows that miss stand in signoff/pending with their reason,
 and the design notes keep each attempt. `make crossings` ran the blocks at the range crossings
