@@ -177,7 +177,8 @@ design now, and the table names the run that covers it.
      - Each code change moves the dump line's demand by up to 40 uA, which parts the lines by
        130 mV and sets settling at 443 ns.
      - high
-     - The feed-forward bank; 18 pF and 3.6 kOhm for 72 degrees at ff_hot.
+     - The feed-forward bank; 18 pF and 3.6 kOhm, 72 degrees at ff_hot with the 8u/8u OTA mirror
+       (design note 18) and 64 degrees with the 16u/16u one (run of commit 7c012e9).
      - settling, convert, dump_phase_margin
    * - R16
      - The controller's simulation-only initial value hides every unknown from a reset test.

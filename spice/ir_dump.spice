@@ -38,17 +38,17 @@ XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
 * every mV between them is about 0.01 mV of line offset. Sinks of 16u/16u
 * and 12u/12u units, which track the mirror best, put 4600 and 2200 um2 of
 * gate on o and cost 25 and 13 degrees of margin, so the sink is eighteen
-* 8u/8u units. Their diode voltage at 140 uA, estimated from runs of 14 and
-* 20 units alone, sits from -8.6 mV (ff, 85 C) to +10.6 mV (ss, -40 C) from
-* the mirror's. Its gm is about 1.05 mS at ff_hot, above twice the
+* 8u/8u units. Run alone at 140 uA, their diode voltage sits from -9.3 mV
+* (ff, 85 C) to +10.0 mV (ss, -40 C) from the mirror's. Its gm is about 1.05 mS at ff_hot, above twice the
 * ladder's mid-code conductance.
 XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
 XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 
 * compensation
 * 18 pF and 3.6 kOhm: the bank leaves only a small residual step, so the
-* loop can cross over lower, near 1.8 MHz, for 72 degrees at ff_hot. The
-* margin, not the speed, then sets how fast a code change's kick decays.
+* loop can cross over lower, near 1.8 MHz. With the 16u/16u mirror the
+* margin is 64 degrees at ff_hot, and the mirror node, not the margin, sets
+* the slow tail of a code change's kick (design note 21).
 XCC  o    cz     cap_cmim   w=110u l=110u
 XRZ  cz   dump   vss  rppd  w=1u   l=14u
 
