@@ -53,8 +53,8 @@ a replica, held near the ladder's channel potential by a pMOS with its gate at v
 leg, sized to that bit's loss, draws the loss from the line that the leg is on.
 
 The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
-driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, about 1.05 mS at ff_hot)
-against a fixed PMOS source. A feed-forward bank of PMOS
+driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, about 1.05 mS at ff_hot
+in a run of those units alone) against a fixed PMOS source. A feed-forward bank of PMOS
 sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
 feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
 current at every code and a code change does not step the loop. The bank's halves follow the legs
@@ -65,10 +65,12 @@ unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0
 from the OTA mirror's diode voltage over the corners and supplies, which costs about 1 mV of
 systematic line offset for every 0.1 V against the 0.2 mV limit, and at ff_hot that gate voltage
 is beyond the OTA's output range. The built buffer therefore drives an nMOS sink sized so that its
-gate sits within about 10 mV of the mirror's diode voltage over the corners, and the PMOS source
+gate sits within about 10 mV of the mirror's diode voltage over the corners (a run of the two
+devices alone, design note 21), and the PMOS source
 supplies a fixed current. The sink is not made of the mirror's own 16u/16u units, whose gate area
-on the OTA output would cost 25 degrees of the dump loop's margin; the remaining difference gives
-up to 0.11 mV of systematic line offset (ss_cold).
+on the OTA output would cost 25 degrees of the dump loop's margin in a trial; the remaining
+difference gives up to 0.11 mV of systematic line offset (ss_cold, in the clean-clone run of commit
+7c012e9).
 
 ### 3.2 Power-down
 
