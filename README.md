@@ -29,7 +29,9 @@ ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot) and the corner where it falls. Th
 signoff/intra_rung.toml (SIGNOFF OPEN), signoff/intra_rung_crossings.toml (the least-drop rows,
 SIGNOFF OPEN) and signoff/ladder.toml (ladder_dnl, SIGNOFF PASS with DRC, LVS and both faults),
 and took 15 min 46 s on eight cores. A clean-clone `.ci/run` of commit b85736e held to two cores
-(taskset) gave the same verdicts in 52 min 38 s. Every figure is simulated on the ladder extracted from its
+(taskset) gave the same verdicts in 52 min 38 s, and one of commit 56984ab on a later
+eight-core machine (another host) gave them again in 23 min 37 s (148 CPU minutes of user time, of which the tx
+bench took about 11.5 minutes at each corner). Every figure is simulated on the ladder extracted from its
 drawn layout (wire, via and contact resistance) with every other block as its transistor
 schematic; none comes from a model. Rows that miss stand in signoff/pending with their reason,
 and the design notes keep each attempt. `make crossings` ran the blocks at the range crossings
