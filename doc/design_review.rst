@@ -146,7 +146,9 @@ design now, and the table names the run that covers it.
      - A bank that cuts the dump source to 70 uA leaves the sink at 0.12 to 0.2 mS, below the
        ladder's mid-code line conductance, so a 3.25 uA step settles in 475 to 1060 ns.
      - high
-     - The sink keeps 140 uA (0.95 mS at ff_hot), and the bank serves settling and line offset.
+     - The sink keeps 140 uA (0.95 mS at ff_hot with the first fourteen units, 1.08 mS with
+       today's eighteen in the diode run of design note 21), and the bank serves settling and
+       line offset.
      - settling, line_match, active_current
    * - R11
      - 10 um2 units for less gate current fail the 30-sample DNL row in 22 % of draws at tt and

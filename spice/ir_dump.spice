@@ -38,9 +38,10 @@ XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
 * every mV between them is about 0.01 mV of line offset. Sinks of 16u/16u
 * and 12u/12u units, which track the mirror best, put 4600 and 2200 um2 of
 * gate on o and cost 25 and 13 degrees of margin, so the sink is eighteen
-* 8u/8u units. Run alone at 140 uA, their diode voltage sits from -9.3 mV
-* (ff, 85 C) to +10.0 mV (ss, -40 C) from the mirror's. Its gm is about 1.05 mS at ff_hot, above twice the
-* ladder's mid-code conductance.
+* 8u/8u units. Run alone as diodes (mirror device at 10 uA, sink at
+* 140 uA; design note 21), the sink's gate sits from -9.3 mV (ff, 85 C) to
+* +10.0 mV (ss, -40 C) from the mirror's, and its gm is 1.08 mS at ff, 85 C,
+* above twice the ladder's mid-code conductance.
 XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
 XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 

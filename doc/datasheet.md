@@ -53,8 +53,8 @@ a replica, held near the ladder's channel potential by a pMOS with its gate at v
 leg, sized to that bit's loss, draws the loss from the line that the leg is on.
 
 The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
-driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, about 1.05 mS at ff_hot
-in a run of those units alone) against a fixed PMOS source. A feed-forward bank of PMOS
+driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, 1.08 mS at ff, 85 C in
+the diode run of design note 21) against a fixed PMOS source. A feed-forward bank of PMOS
 sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
 feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
 current at every code and a code change does not step the loop. The bank's halves follow the legs

@@ -250,6 +250,15 @@ line offset: seventeen 8u/8u units gave 0.147 mV at ss_cold. A cascode on the mi
 since the OTA output sits at 0.32 V at ff_hot, and left its cascode devices in triode. Eighteen units
 centre the difference over the corners.
 
+A run of the two devices alone as diodes gives the eighteen units' place against the mirror: one
+16u/16u nMOS at 10 uA (the mirror's share of the 20 uA tail) beside eighteen 8u/8u units at
+140 uA, with a second copy of the sink at 141.4 uA for its gm, at the operating point with the
+kit's lv models (a scratch deck, one corner library and temperature a run, rerun on 2026-12-25
+with the devices of commit 48870de). The sink's gate sits from the mirror's by -9.3 mV (ff, 85 C),
+-1.5 mV (ss, 85 C), 0.0 mV (tt, 27 C), +1.8 mV (ff, -40 C) and +10.0 mV (ss, -40 C), about
+0.1 mV of line offset at either end, and its gm is 1.08 mS at ff, 85 C and 1.04 mS at ss, 85 C,
+above the 0.9 mS that the architecture asks for in section 5, "Dump loop, settling and wake-up".
+
 The design takes the last-but-one form with eighteen sink units. In a `signoff run` of the three
 configurations on a copy of commit 48870de, dnl_mismatch is 0.77 LSB and inl_mismatch 0.63 LSB at
 tt (samples 17 and 18), the least-drop INL over 30 samples 1.06 LSB (from 2.17) and its DNL
