@@ -176,6 +176,14 @@ let lsb  = (v255 - v0) / 255
 let err  = abs(vs - v0 - codes * lsb) / lsb
 let normal_lsb = maximum(err)
 
+* update samples for the model bench
+let k = 0
+while k < 32
+  let sample = vs[k]
+  echo "$&k $&sample" >> tx_samples.txt
+  let k = k + 1
+end
+
 * tester sequence on tbus
 let tcodes = vector(10)
 compose tcodes values 0 1 2 4 8 16 32 64 128 255

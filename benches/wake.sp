@@ -53,6 +53,7 @@ let vmid = mean(vout * sel0) / mean(sel0)
 let seld = (t gt 6.8u) * (t lt 6.99u)
 let idd_pd = mean(-i(vdd) * seld) / mean(seld)
 let pin_pd = maximum(v(ibias) * seld)
+let release_v = mean(vout * seld) / mean(seld)
 
 * release
 let tr  = 7u
@@ -70,6 +71,8 @@ if abs(vend - vmid) < lsb / 2
     let pd_supply_ua = idd_pd * 1e6
     echo "pd_supply_ua = $&pd_supply_ua"
     echo "pd_ibias_v = $&pin_pd"
+    echo "mid_v = $&vmid"
+    echo "release_v = $&release_v"
   else
     echo "wake_error: power-down drew $&idd_pd A, not a power-down state"
   end

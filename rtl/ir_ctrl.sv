@@ -24,6 +24,8 @@ module ir_ctrl (
     end
 
     // test codes
+    // Steps 10 to 15 never occur; they read as unknown so that a counter that
+    // was never cleared shows in simulation instead of passing as full scale.
     always_comb begin
         case (steps)
             4'd0:    test_code = 8'h00;
@@ -35,7 +37,8 @@ module ir_ctrl (
             4'd6:    test_code = 8'h20;
             4'd7:    test_code = 8'h40;
             4'd8:    test_code = 8'h80;
-            default: test_code = 8'hff;
+            4'd9:    test_code = 8'hff;
+            default: test_code = 8'hxx;
         endcase
     end
 
