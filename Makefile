@@ -19,6 +19,11 @@ build/rtl/ir_ctrl.vvp: rtl/ir_ctrl.sv
 tx: rtl
 	signoff sim signoff/intra_rung.toml tx --corner tt
 
+# controller bench and reset test in Icarus
+.PHONY: ctrl
+ctrl:
+	scripts/ctrl_bench
+
 # what CI runs
 test: rtl unit signoff rules
 
