@@ -68,5 +68,17 @@ crossings: rtl layout
 	  cat build/crossings/spec/table.md; echo; \
 	  echo "Verdict: $$(tail -n 1 build/crossings.log)"; } > doc/crossings.md
 
+# model SFDR over tone and amplitude at every corner, from a fresh fit; outside
+# CI (the tt fit holds the tx transient, about 12 minutes)
+CORNERS := tt,ss_cold,ss_cold_rlow,ss_hot_rlow,ff_hot
+
+.PHONY: sfdr-sweep
+sfdr-sweep: rtl layout
+	-signoff sim signoff/intra_rung.toml model --corner $(CORNERS) --out build/sfdr > build/sfdr.log 2>&1
+	$(PYTHON) scripts/sfdr_sweep.py --source "\`signoff sim\` of the model bench on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+	  build/sfdr/spec/model $(subst $(comma), ,$(CORNERS)) > doc/sfdr_sweep.md
+
+comma := ,
+
 clean:
 	rm -rf build
