@@ -63,5 +63,10 @@ crossings: rtl layout
 	  cat build/crossings/spec/table.md; echo; \
 	  echo "Verdict: $$(tail -n 1 build/crossings.log)"; } > doc/crossings.md
 
+# controller through the stock ORFS flow, with its violations and slack
+.PHONY: flow
+flow:
+	scripts/flow
+
 clean:
 	rm -rf build
