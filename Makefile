@@ -80,5 +80,10 @@ sfdr-sweep: rtl layout
 
 comma := ,
 
+# controller through the stock ORFS flow, with its violations and slack
+.PHONY: flow
+flow:
+	scripts/flow
+
 clean:
 	rm -rf build
