@@ -156,7 +156,12 @@ Rtb   tbus 0  1meg
 .control
 set num_threads=1
 save v(out) v(tbus)
-tran 0.5n 11.5u 0 1n
+* A 5 ns step limit is enough for the 1 ns code edges, which the solver
+* follows by its own error control, and takes two thirds of the time of a
+* 1 ns limit. linearize puts the waveforms on a 0.5 ns grid, so each 2 ns
+* window below holds points.
+tran 0.5n 11.5u 0 5n
+linearize v(out) v(tbus)
 
 * normal updates
 * Update k is read 10 ns before the next code edge.
