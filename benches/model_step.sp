@@ -39,7 +39,9 @@ Rtb   tbus 0  1meg
 .control
 set num_threads=1
 save v(out)
-tran 0.2n 2.2u 0 0.5n
+* step limit and grid as in the settle bench
+tran 0.2n 2.2u 0 2n
+linearize v(out)
 
 * levels
 let t    = time

@@ -48,7 +48,11 @@ Rtb   tbus 0  1meg
 .control
 set num_threads=1
 save v(out) v(xdut.sr)
-tran 0.2n 8.2u 0 0.5n
+* The solver's error control follows the edges; a 2 ns step limit takes a
+* third of the time of a 0.5 ns limit and moved each settling time by under
+* 1.5 ns. linearize puts the waveforms on a 0.2 ns grid for the band search.
+tran 0.2n 8.2u 0 2n
+linearize v(out) v(xdut.sr)
 
 * levels
 * Each step's final value is read 10 ns before the next edge; the LSB comes

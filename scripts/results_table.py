@@ -7,6 +7,7 @@ import json
 import pathlib
 import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -28,34 +29,70 @@ SOURCES = {
 }
 TRANSISTORS = "transistors, extracted ladder"
 
-ITEM = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+# rows with no process corner of their own
+WHERE = {
+    "ctrl_failures":   "none (logic)",
+    "ctrl_checks":     "none (logic)",
+    "ctrl_reset":      "none (logic)",
+    "flow_violations": "routed block",
+    "flow_setup":      "slow Liberty, 5 % derate",
+    "flow_hold":       "fast Liberty, 5 % derate",
+}
+
+ITEM    = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<word>met|missed) [^:]*: (?P<text>.*)$")
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {unit}"
+    if "max" in spec:
+        return f"&le; {spec['max']:g} {unit}"
+    return f"&ge; {spec['min']:g} {unit}"
+
+
+def row_specs(config):
+    """The configuration's rows, in the order of its limits file."""
+    settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    specs = list(settings.get("spec", []))
+    if "include" in settings:
+        specs = tomllib.loads((ROOT / settings["include"]).read_text()).get("spec", []) + specs
+    return specs
 
 
 def rows(build):
-    """(name, limit, worst, unit, where, source, status) for every spec row of every configuration."""
+    """(name, limit, worst, where, source, status) for every spec row of every configuration."""
     table = []
     for config in CONFIGS:
         report = build / config / "report.json"
         if not report.exists():
             raise SystemExit(f"results_table: {report} is missing; run signoff on {config} first")
         spec = json.loads(report.read_text())["checks"]["spec"]
-        for item in spec["items"]:
-            name, status, text = item["name"], item["status"], item.get("text", "")
-            if "/" in name:
-                continue
+        items = {item["name"]: item for item in spec["items"]}
+        for note in spec.get("notes", []):
+            found = STRETCH.match(note)
+            if found:
+                items[found["name"]] = {"name": found["name"], "status": found["word"], "text": found["text"],
+                                        "stretch": True}
+        for row in row_specs(config):
+            name = row["name"]
+            item = items.get(name)
+            if item is None:
+                raise SystemExit(f"results_table: {config} reports nothing for row {name}")
+            status, text = item["status"], item.get("text", "")
             found = ITEM.match(text)
-            if not found:
-                table.append((name, "", "no figure", "", "", SOURCES.get(name, TRANSISTORS), text))
-                continue
-            stretch = "stretch" in text or name.endswith("_stretch")
-            word = {"pass": "met", "fail": "missed"}.get(status, status)
+            word = {"pass": "met", "fail": "missed", "met": "met", "missed": "missed"}.get(status, status)
             if status == "fail" and item.get("pending"):
                 word = "missed, pending"
-            if stretch:
+            if item.get("stretch"):
                 word = "stretch, " + word
-            limit = found["limit"].replace("at most ", "&le; ").replace("at least ", "&ge; ")
-            table.append((name, limit, found["value"], found["unit"], found["where"].strip(),
-                          SOURCES.get(name, TRANSISTORS), word))
+            if not found:
+                table.append((name, limit_text(row), "no figure", "", SOURCES.get(name, TRANSISTORS), text))
+                continue
+            worst = f"{float(found['value']):.4g} {found['unit']}"
+            where = WHERE.get(name, found["where"].strip())
+            table.append((name, limit_text(row), worst, where, SOURCES.get(name, TRANSISTORS), word))
     return table
 
 
@@ -63,10 +100,10 @@ def markdown(table, run):
     lines = [BEGIN, "",
              f"The figures below come from {run}. Each is the worst over the corners (or samples) that its row names.",
              "",
-             "| Row | Limit | Worst | Unit | Corner | Source | Status |",
-             "|---|---|---|---|---|---|---|"]
-    for name, limit, value, unit, where, source, status in table:
-        lines.append(f"| {name} | {limit} | {value} | {unit} | {where} | {source} | {status} |")
+             "| Row | Limit | Worst | Corner | Source | Status |",
+             "|---|---|---|---|---|---|"]
+    for name, limit, value, where, source, status in table:
+        lines.append(f"| {name} | {limit} | {value} | {where} | {source} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -291,3 +291,37 @@ smaller top mirror needs 0.8 V of source-gate voltage or more (4u/10u: 0.80 V at
 beyond the headroom at ss_cold.
 So the form was not taken further; the trade is the mirror's current, and the active-current
 limit leaves 3.9 uA.
+
+## 22. Controller image not found by d_cosim in the model bench
+
+The model bench writes its own copies of the benches' decks, and its first run at tt placed the
+link to the controller's Icarus image in the bench folder instead of the tx deck's own folder.
+d_cosim reported "Unable to open input file" and mismatched port counts as warnings only, and the
+transient ran on with every code at 0. The tx deck's own check caught it (out spanned -3e-13 V a
+code, so it printed no figure), and the model bench failed as it should. The link is now made
+beside each deck.
+
+## 23. Unused controller steps read as full scale
+
+The step counter has four bits and uses ten of its states. The code table gave full scale for the
+six unused states through its default branch, so in Icarus a counter that was never cleared
+showed code 255 and tben high, with no unknown output for the reset test to count (a probe run
+with no clearing at all, made while the controller bench was written). Step 9 now has its own
+entry and the default gives an unknown code, which synthesis takes as a don't-care. The stock
+flow then gave 19.43 ns of setup and 0.159 ns of hold slack, against 19.29 and 0.162 ns before
+(scripts/flow on the two versions of the RTL).
+
+## 24. Whole-circuit transients and CI time
+
+The clean-clone CI runs of issue 6 took about 153 CPU minutes, against the plan's 120, and the
+model bench adds the dc sweep, a full-scale step and the wake-up at five corners plus a second tx
+transient at tt. The tx bench ran with a 1 ns step limit, which set about half of its 21,000
+points. With a 5 ns limit and the waveforms linearized onto a 0.5 ns grid for the 2 ns sampling
+windows it took 7 min 9 s at tt against about 11 minutes, with worst_lsb 0.532 LSB against 0.514
+and normal_lsb 0.188 against 0.196 (`signoff sim signoff/intra_rung.toml tx --corner tt` on a
+copy of commit 27eb910); the row's limit is 1.5 LSB, so the tx bench now runs that way.
+The settle bench had a 0.5 ns limit over 8.2 us. With a 2 ns limit and a 0.2 ns linearized grid
+it took 2 min 15 s at tt against about 6 min 40 s, with settle_ns 197.2 ns against 196.7,
+settle_up_ns 147.0 against 145.7 and vi_recover_ns 109 against 108.7 (`signoff sim
+signoff/intra_rung.toml settle --corner tt` on a copy of commit 27eb910, against the clean-clone
+run of 4987fc9). The settle bench and the model's step deck now run that way.
