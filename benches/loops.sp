@@ -63,6 +63,12 @@ Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
+* solver
+* KLU solves the extracted ladder's sparse matrix about three times faster
+* than the default solver, with the same figures; 1 TOhm shunts hold the
+* replica and diode nodes that carry only nanoamperes (as in the dc bench).
+.option klu rshunt=1e12
+
 .control
 set num_threads=1
 set pm0 = 999

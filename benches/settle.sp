@@ -45,14 +45,16 @@ Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
+* solver
+* KLU solves the extracted ladder's sparse matrix about three times faster
+* than the default solver, with the same figures; 1 TOhm shunts hold the
+* replica and diode nodes that carry only nanoamperes (as in the dc bench).
+.option klu rshunt=1e12
+
 .control
 set num_threads=1
 save v(out) v(xdut.sr)
-* The solver's error control follows the edges; a 2 ns step limit takes a
-* third of the time of a 0.5 ns limit and moved each settling time by under
-* 1.5 ns. linearize puts the waveforms on a 0.2 ns grid for the band search.
-tran 0.2n 8.2u 0 2n
-linearize v(out) v(xdut.sr)
+tran 0.2n 8.2u 0 0.5n
 
 * levels
 * Each step's final value is read 10 ns before the next edge; the LSB comes

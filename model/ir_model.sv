@@ -47,7 +47,6 @@ module ir_model (
         int    levels;
         int    named;
         real   value;
-        string name;
         string line;
 
         fd = $fopen(path, "r");
@@ -63,13 +62,14 @@ module ir_model (
                     $fatal(1, "ir_model: level index %0d in %s", index, path);
                 level[index] = value;
                 levels++;
-            end else if ($sscanf(line, "%s %f", name, value) == 2) begin
-                case (name)
-                    "tau_ns":  tau_ns  = value;
-                    "dead_ns": dead_ns = value;
-                    "pd_v":    pd_v    = value;
-                    default:   $fatal(1, "ir_model: unknown parameter %s in %s", name, path);
-                endcase
+            end else if ($sscanf(line, "tau_ns %f", value) == 1) begin
+                tau_ns = value;
+                named++;
+            end else if ($sscanf(line, "dead_ns %f", value) == 1) begin
+                dead_ns = value;
+                named++;
+            end else if ($sscanf(line, "pd_v %f", value) == 1) begin
+                pd_v = value;
                 named++;
             end else begin
                 $fatal(1, "ir_model: unreadable line in %s: %s", path, line);

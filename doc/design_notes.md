@@ -315,13 +315,14 @@ flow then gave 19.43 ns of setup and 0.159 ns of hold slack, against 19.29 and 0
 
 The clean-clone CI runs of issue 6 took about 153 CPU minutes, against the plan's 120, and the
 model bench adds the dc sweep, a full-scale step and the wake-up at five corners plus a second tx
-transient at tt. The tx bench ran with a 1 ns step limit, which set about half of its 21,000
-points. With a 5 ns limit and the waveforms linearized onto a 0.5 ns grid for the 2 ns sampling
-windows it took 7 min 9 s at tt against about 11 minutes, with worst_lsb 0.532 LSB against 0.514
-and normal_lsb 0.188 against 0.196 (`signoff sim signoff/intra_rung.toml tx --corner tt` on a
-copy of commit 27eb910); the row's limit is 1.5 LSB, so the tx bench now runs that way.
-The settle bench had a 0.5 ns limit over 8.2 us. With a 2 ns limit and a 0.2 ns linearized grid
-it took 2 min 15 s at tt against about 6 min 40 s, with settle_ns 197.2 ns against 196.7,
-settle_up_ns 147.0 against 145.7 and vi_recover_ns 109 against 108.7 (`signoff sim
-signoff/intra_rung.toml settle --corner tt` on a copy of commit 27eb910, against the clean-clone
-run of 4987fc9). The settle bench and the model's step deck now run that way.
+transient at tt. Coarser step limits were tried first: a 5 ns limit in the tx bench with its
+waveforms linearized for the 2 ns windows took 7 min 9 s at tt against about 11 minutes (worst_lsb
+0.532 against 0.514 LSB), and a 2 ns limit in the settle bench 2 min 15 s against about 6 min 40 s
+(settle_ns 197.2 against 196.7 ns). The dc bench's solver, KLU with 1 TOhm shunts, then did more
+without changing a figure. With it (tx and settle still at their trial limits), the runs took
+2 min 20 s for tx (0.53229 LSB, as without KLU), 43 s for settle (197.2 ns, as without), 88 s for
+loops, 37 s for wake and 22 s for supply at tt, and every figure printed was the same as without
+KLU to the digits shown (loops 60.8393, 71.7124 and 74.5443 degrees; wake 0.62944 us; active
+current 596.12 uA). These were `signoff sim signoff/intra_rung.toml BENCH --corner tt` runs on
+copies of commit 7030cdd. The step limits therefore stay as they were, and every transient and ac
+bench now solves with KLU.
