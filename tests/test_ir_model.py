@@ -60,7 +60,7 @@ def test_each_parameter_lands_in_its_own_place(image, tmp_path):
     parameters(dead="soon"),
     parameters(extra="gain 2\n"),
     parameters().replace("pd_v 0.01\n", ""),
-])
+], ids=["255 levels", "negative tau", "garbled dead time", "unknown name", "no pd_v"])
 def test_missing_or_garbled_file_stops_the_run(image, tmp_path, text):
     path = tmp_path / "p.txt"
     path.write_text(text)

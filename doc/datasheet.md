@@ -15,8 +15,9 @@ The output is
 
 with vtap35 = 0.35 V and vtap10 = 0.1 V tapped from vref, R_vi = 2.5 kOhm and R_f = 12.5 kOhm, both
 made of the same rppd unit. One LSB is 1.953 mV and code 255 gives 0.848 V. The ladder is drawn
-(section 6), and every figure in section 7 comes from its extraction with the transistor schematic
-of every other block. No real-number model exists yet, so no figure comes from a model.
+(section 9), and every transistor figure in section 10 comes from its extraction with the
+transistor schematic of every other block. The SFDR comes from a real-number model (section 6)
+whose parameters are fitted from those simulations at each corner.
 
 ## 2. Pins
 
@@ -103,7 +104,140 @@ The cells are listed below, each in spice/.
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
 | ir_ctrl    | test controller, SystemVerilog, run through d_cosim with the kit's sg13g2_buf_2 outputs |
 
-## 5. Verification
+## 5. Typical performance
+
+PERF_TEXT
+
+## 6. Real-number model
+
+model/ir_model.sv is a real-number SystemVerilog model of the DAC for system simulation. Its
+output follows
+
+    out(t) = level[code] + (v0 - level[code]) * exp(-(t - t0) / tau)
+
+where each code change at t0 starts a new segment from the value v0 that the output has at that
+moment. In power-down the output relaxes to pd_v with the same tau. At release the segment
+towards level[code] starts dead_ns later, so that a midscale wake-up reaches 0.5 LSB when the
+transistors do. The model reads its parameters from the file named by the plusarg
++ir_model=FILE; without it, it is the ideal transfer from 0.35 to 0.85 V with a 30 ns tau.
+
+The model bench (scripts/model_bench.py, a command bench of the sign-off configuration) fits the
+parameters at each corner from transistor simulations of the same corner, as listed below, and
+writes them to ir_model_CORNER.txt in its run folder.
+
+| Parameter   | Fitted from                                                                  |
+|-------------|------------------------------------------------------------------------------|
+| level[code] | the dc bench's sweep of all 256 codes                                        |
+| tau         | the slower full-scale step of benches/model_step.sp to 0.5 LSB, divided by ln(510) |
+| dead_ns     | the wake bench's wake time less tau times ln(distance to midscale / 0.5 LSB) |
+| pd_v        | the output just before release in the wake bench                             |
+
+sfdr_dbc plays a coherent tone of 409 cycles in 4096 updates (399.4 kHz at 4 MS/s) at 95 % of
+half the code range through the model in Icarus, samples each update 1 ns before its end, and
+takes the largest bin other than the tone's from DC (excluded) to 2 MHz. match_lsb plays the tx
+bench's 32 updates through the model and compares each update, read 10 ns before the next code
+edge, with the same samples of the tx bench's transistor run at tt; the figure is the worst
+difference in LSB. scripts/model_figures.py holds both computations and tests/ holds their tests.
+
+MODEL_TABLE
+
+The first-order settling is linear, so the model has no slewing, glitch or slow tail (design note
+21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
+corners and sweeps the SFDR over tone and amplitude into doc/sfdr_sweep.md, where every point is
+kept, including any below 44 dBc.
+
+## 7. Test controller
+
+### 7.1 Function and bench
+
+rtl/ir_ctrl.sv implements section 3.3. Its four-bit step counter is cleared by test low, with no
+initial value in the RTL, and the six unused counter states give an unknown code so that a counter
+that was never cleared shows in simulation. In the tx bench the RTL runs in Icarus through d_cosim,
+and each output reaches ir_core through the kit's sg13g2_buf_2 at transistor level.
+
+benches/ir_ctrl_tb.sv checks the controller with its code_out driving the real-number model. It
+drives every input from time zero and clears the counter with a 1 ns pulse on test. Each check
+compares code_out and tben just after a change, or the model's output with the ideal level of the
+expected code 200 ns after a tclk edge, to 0.5 LSB. The cases are listed below.
+
+| Case                       | What is checked                                                   |
+|----------------------------|-------------------------------------------------------------------|
+| pass-through               | codes 00, ff, a5, 5a, 7f, 80 and 01 with test low, tben low, and tclk edges that change nothing |
+| tester sequence            | code 0 when test rises, then 1, 2, 4 to 128 and 255 on edges 1 to 9, and 255 held to edge 20 |
+| test dropped and raised    | drops at full scale, at code 8 with tclk high and at code 4; the outputs return to code_in at once, and the next pass starts at 0 and shows 1 on its first edge |
+| stated timing              | test raised 20 ns before a rising edge, which then shows code 1   |
+
+benches/ir_ctrl_reset_tb.sv is the reset test. With tclk low, test low and code_in at 5a from time
+zero, it counts the unknown bits of tben and code_out at seven points: 5 ns in, after one and three
+tclk edges with test low, after test rises, after one and ten edges in test mode, and after test
+falls. In Icarus a level held from time zero gives no edge, so the counter is cleared by the tclk
+edges with test low. scripts/ctrl_bench runs both and prints ctrl.failures, ctrl.checks and
+ctrl.reset_unknowns.
+
+### 7.2 Implementation
+
+The test controller (rtl/ir_ctrl.sv) is synthesised, placed and routed by the stock ORFS flow on
+the ihp-sg13g2 platform with the sg13g2_stdcell library. Yosys reads the SystemVerilog through its
+read_slang front end. The design configuration is flow/ir_ctrl/config.mk and the constraints are
+flow/ir_ctrl/constraint.sdc. `make flow` runs scripts/flow, which builds the block in build/flow
+and prints the three figures of the flow rows. The flow repairs timing at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners of the kit, with a hold margin of 0.1 ns.
+
+The routed block is summarised below.
+
+| Item                | Value                                                         |
+|---------------------|---------------------------------------------------------------|
+| die                 | 141 x 145 um                                                  |
+| core                | 100.32 x 102.06 um, 27 rows, inside a TopMetal1 and TopMetal2 power ring |
+| cells               | 72, of which 4 flip-flops, 41 logic gates, 18 port buffers, 6 buffers added at placement and 3 clock-tree buffers |
+| cell area           | 820 um2 (8 % of the core)                                     |
+| signal routing      | Metal2 to Metal5                                              |
+| fill                | sg13g2_fill_1 and sg13g2_fill_2 only                          |
+
+The core is much larger than the logic because the power ring needs a core of at least 100 um.
+Decap cells are left out of the fill because ORFS places fill after detailed routing, and decap
+cells carry Metal1 shapes that the routes were not made around.
+
+### 7.3 Timing constraints
+
+The clock is tclk at 4 MHz (250 ns) with a 50 % duty cycle. The constraints assume the conditions
+below.
+
+| Port          | Constraint                          | Reason                                                  |
+|---------------|-------------------------------------|---------------------------------------------------------|
+| tclk          | 250 ns period, 0.2 ns setup uncertainty | tester clock, whose jitter moves only the next edge    |
+| code_in[7:0]  | 0 to 25 ns after the rising edge    | the code source updates early in each 4 MS/s period     |
+| test          | 0 to 105 ns after the falling edge  | the tester moves test while tclk is low, at least 20 ns before the next rising edge |
+| tben, code_out[7:0] | due 50 ns after the rising edge, 20 fF load | the core needs 200 ns of settling before the next code, and each output feeds one sg13g2_buf_2 over its wire |
+| all inputs    | driven by an sg13g2_buf_2           | assumed drive of each source                            |
+
+Paths from test to the outputs are false paths. test is a mode level for tben and the code
+multiplexer, and the tester grades the code that it selects only after the core has settled,
+hundreds of ns later. The release of the counter's clear is still timed by the recovery and
+removal checks against tclk. Every delay carries a 5 % derate (early 0.95, late 1.05) on cells and nets.
+
+### 7.4 Flow results
+
+Each slack is taken by OpenSTA from the routed netlist and the parasitics that OpenRCX extracts
+from it, with only one corner's Liberty loaded and the clock propagated through the built tree.
+Violations are the detailed router's final DRC count plus the antenna checker's violating nets,
+each read from the flow's own report and checked against the count in its log. The figures below
+come from `signoff sim signoff/intra_rung.toml flow --corner tt` on commit 9fbfa6c, which took
+about 1 min on three cores.
+
+| Figure          | Value    | Limit       | Worst path                                            |
+|-----------------|----------|-------------|-------------------------------------------------------|
+| violations      | 0        | 0           | 0 routing DRC, 0 antenna                              |
+| setup_slack_ns  | 19.291   | at least 0  | recovery of test at the step counter, slow corner     |
+| hold_slack_ns   | 0.162    | at least 0  | code_in[6] to code_out[6], fast corner                |
+
+The worst setup path of the code itself (code_in to code_out) has 24.2 ns of slack. The picture
+below is ORFS's final_routing image of the same run (reports/ihp-sg13g2/ir_ctrl/base in build/flow),
+reduced by ImageMagick with `convert final_routing.webp.png -resize 640x -colors 32 png8:flow_routed.png`.
+
+![Routed ir_ctrl](flow_routed.png)
+
+## 8. Verification
 
 Each row of the sign-off limits has one bench, listed below. All run at the five corners tt,
 ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot; the dc bench also runs 30 fixed-seed mismatch
@@ -119,14 +253,25 @@ extraction.
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
 | loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
+| model  | sfdr_dbc, match_lsb                                | dc sweep, full-scale step and wake-up fitted into the model; tone and tx sequence through it (section 6) |
+| ctrl   | failures, checks, reset_unknowns                   | controller bench and reset test in Icarus (section 7) |
+| flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA at the slow and fast Liberty corners (section 7) |
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
 
-Two planted faults are caught on the ladder's own configuration: a series unit entered at l=4u in
-the schematic, and a missing via column on one leg in the layout script, both by LVS. The
-controller's self-checking bench, its reset test and its OpenROAD flow and the real-number model
-are not built yet; their rows stand in signoff/pending.
+The model bench runs the tx transient at tt only, where model_match is judged, and the ctrl and
+flow benches have no process corner. Every transient and ac bench solves with KLU and 1 TOhm
+shunts on every node (design note 24).
 
-## 6. Layout
+Four planted faults are caught, each a patch in tests/faults/ that signoff applies to a copy.
+
+| Fault                          | Slip                                                     | Caught by |
+|--------------------------------|----------------------------------------------------------|-----------|
+| ladder_short_series_unit       | one series unit of the ladder entered at l=4u            | LVS of the ladder configuration |
+| ladder_layout_missing_via      | a missing via column on one leg in the layout script     | LVS of the ladder configuration |
+| drivers_bit3_swapped           | bit 3's driver instance with its outputs in the wrong order | model_match (the dc sweep never holds the drivers) |
+| ctrl_hold_at_128               | the step counter holds at step 8, so full scale never shows | ctrl_failures |
+
+## 9. Layout
 
 The ladder is drawn by layout/ir_ladder.py as a unit array with a ring of 31 dummy units. Rung k
 sits in column 3-k and its two switches in the mirror column k-3, so a gradient along the rows
@@ -140,7 +285,7 @@ and the project's own measurement finds the worst N+ area 8.45 um from a substra
 
 ![Drawn ladder](ladder_layout.png)
 
-## 7. Results
+## 10. Results
 
 The figures below come from `.ci/run` on a clean clone of commit 7c012e9 (2026-12-25), which runs
 `signoff run` on signoff/intra_rung.toml, signoff/intra_rung_crossings.toml (the least-drop rows)
