@@ -125,6 +125,7 @@ let reversals = mean(step lt 0) * length(step)
 let line_mv   = maximum(line) * 1000
 let zero_v    = vo[0]
 let full_v    = vo[n-1]
+wrdata dc_levels.txt vo
 
 * validity
 * A sweep cut short, or a loop that lost its operating point, would still give

@@ -49,6 +49,7 @@ Rtb   tbus 0  1meg
 set num_threads=1
 save v(out) v(xdut.sr)
 tran 0.2n 8.2u 0 0.5n
+wrdata settle_out.txt v(out)
 
 * levels
 * Each step's final value is read 10 ns before the next edge; the LSB comes

@@ -41,6 +41,7 @@ Rtb   tbus 0  1meg
 set num_threads=1
 save v(out) v(ibias) i(vdd)
 tran 1n 11u 0 2n
+wrdata wake_out.txt v(out)
 
 * midscale level, settled before power-down
 let t    = time
