@@ -70,6 +70,7 @@ clean:
 # Every run is made again, and the commit it ran on is kept beside its folder
 # for the figure's caption; `make -j3 plots` runs three benches at once. The
 # PNGs in doc/ are committed, and CI does not draw them.
+DATASHEET := signoff/outside_ci/datasheet.toml
 PLOT_DIR  := build/plots
 PLOT_RUNS := dc_tt dc_ff_hot dc_ss_cold settle_tt wake_tt noise_tt
 
@@ -81,19 +82,19 @@ plots: layout build/venv/matplotlib.stamp
 plot-runs: $(addprefix $(PLOT_DIR)/,$(PLOT_RUNS))
 
 $(PLOT_DIR)/dc_%: FORCE
-	signoff sim signoff/intra_rung.toml dc --corner $* --out $@
+	signoff sim -j 1 $(DATASHEET) dc --corner $* --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 $(PLOT_DIR)/settle_%: FORCE
-	signoff sim signoff/intra_rung.toml settle --corner $* --out $@
+	signoff sim -j 1 $(DATASHEET) settle --corner $* --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 $(PLOT_DIR)/wake_%: FORCE
-	signoff sim signoff/intra_rung.toml wake --corner $* --out $@
+	signoff sim -j 1 $(DATASHEET) wake --corner $* --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 $(PLOT_DIR)/noise_%: FORCE
-	signoff sim signoff/outside_ci/datasheet.toml noise --corner $* --out $@
+	signoff sim -j 1 $(DATASHEET) noise --corner $* --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 build/venv/matplotlib.stamp:
