@@ -94,7 +94,7 @@ clean:
 # PNGs in doc/ are committed, and CI does not draw them.
 DATASHEET := signoff/outside_ci/datasheet.toml
 PLOT_DIR  := build/plots
-PLOT_RUNS := dc_tt dc_ff_hot dc_ss_cold settle_tt wake_tt noise_tt
+PLOT_RUNS := dc_tt dc_ff_hot dc_ss_cold settle_tt wake_tt noise_tt model_tt
 
 .PHONY: plots plot-runs FORCE
 plots: layout build/venv/matplotlib.stamp
@@ -113,6 +113,12 @@ $(PLOT_DIR)/settle_%: FORCE
 
 $(PLOT_DIR)/wake_%: FORCE
 	signoff sim -j 1 $(DATASHEET) wake --corner $* --out $@
+	git describe --always --dirty --abbrev=7 > $@.commit
+
+# the model bench is in the sign-off configuration, whose model rows take no
+# mismatch samples
+$(PLOT_DIR)/model_%: FORCE rtl
+	signoff sim -j 1 signoff/intra_rung.toml model --corner $* --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 $(PLOT_DIR)/noise_%: FORCE

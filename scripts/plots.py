@@ -246,6 +246,24 @@ def noise(runs, doc):
     plt.close(figure)
 
 
+def spectrum(runs, doc):
+    plt = pyplot()
+    folder = run_folder(runs, "model", "tt")
+    printed = read_figures(folder / "command.log", ["sfdr_dbc"])
+    frequency, level = read_columns(folder / "spectrum_dbc.txt", 2)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.vlines([f / 1e3 for f in frequency], -140, level, color="C0", linewidth=0.6)
+    axes.axhline(-44, color="C3", linestyle=":", label="-44 dBc, the specification's SFDR")
+    axes.axhline(-printed["sfdr_dbc"], color="0.4", linestyle="--",
+                 label=f"largest spur, SFDR {printed['sfdr_dbc']:.1f} dBc")
+    axes.set(xlabel="frequency (kHz)", ylabel="dBc", ylim=(-140, 5), xlim=(0, 2000),
+             title="model output, 409 cycles in 4096 updates at 4 MS/s, 95 % of full scale, tt")
+    axes.legend(loc="upper right", fontsize=7)
+    save(figure, caption(runs, "model", ["tt"]), pathlib.Path(doc) / "spectrum.png")
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="folder of the make plots runs")
@@ -256,6 +274,7 @@ def main():
         step(args.runs, args.doc)
         wake(args.runs, args.doc)
         noise(args.runs, args.doc)
+        spectrum(args.runs, args.doc)
     except PlotError as error:
         sys.exit(f"plots: {error}")
 
