@@ -78,32 +78,45 @@ The figures below come from a test. Each is the worst over the corners (or sampl
 ## Set-up
 
 The project needs the sign-off tool `signoff`, ngspice 45 with its XSPICE and Icarus (ivlng)
-libraries, Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
-last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` and `SIGNOFF FAIL` are
-not.
+libraries, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, OpenROAD with
+OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` and `SIGNOFF
+FAIL` are not.
 
 ```
 make         # whole-circuit transient at typical (tx bench), prints its figures
 make test    # what CI runs: RTL build, unit tests, signoff run on every configuration
 ```
 
-The ladder is drawn by `make layout` with KLayout and IHP's PCells into build/layout/, and
-`make rules` measures LU.b and the wide-metal spacing rules on it with the project's own script,
-which needs the klayout module in /usr/bin/python3. `make crossings` runs every block's shortest
-bench at the range crossings outside CI and writes doc/crossings.md.
+The other targets are listed below. None of them runs in CI.
 
-`.ci/run` installs the Debian packages that the tests use (make, python3-pytest), checks that the
-tools above are present, and calls `make test`.
+| Target           | What it does                                                                 |
+|------------------|------------------------------------------------------------------------------|
+| make layout      | draws the ladder with KLayout and IHP's PCells into build/layout/             |
+| make rules       | measures LU.b and the wide-metal spacing rules on the drawn ladder            |
+| make ctrl        | the controller bench and reset test in Icarus                                 |
+| make flow        | the controller through the stock ORFS flow, with its violations and slack      |
+| make crossings   | every block's shortest bench at the range crossings, into doc/crossings.md    |
+| make sfdr-sweep  | fits the model at the five corners and sweeps its SFDR into doc/sfdr_sweep.md |
+| make plots       | the datasheet's PNGs; installs matplotlib from PyPI into build/venv            |
+
+The results table above is rewritten by `scripts/results_table.py --run "WORDS"` from the
+reports that `make test` leaves in build/signoff/.
+
+`.ci/run` installs the Debian packages that the tests use (make, python3-pytest, python3-numpy),
+checks that the tools above are present, and calls `make test`.
 
 ## Layout of the repository
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit for each cell, and the top ir_core         |
-| benches/   | ngspice decks, one for each bench of the sign-off configurations      |
+| benches/   | ngspice decks, one for each bench of the sign-off configurations, and the SystemVerilog benches of the model and controller |
 | rtl/       | ir_ctrl.sv, the test controller                                       |
+| model/     | ir_model.sv, the real-number model                                    |
+| flow/      | ir_ctrl's ORFS configuration, constraints and timing script           |
 | layout/    | ir_ladder.py, the klayout.db script that draws the ladder             |
-| signoff/   | configurations, the locked limits' copies, pending (open items), and outside_ci/ for the crossing runs |
-| scripts/   | code_pwl.py (the tx bench's code sources), layout_rules.py (LU.b and wide-metal spacing) |
-| tests/     | unit tests, planted faults                                            |
-| doc/       | datasheet, design review, design notes, crossing runs, layout picture |
+| signoff/   | configurations, the locked limits' copies, pending (open items), and outside_ci/ for the crossing and datasheet runs |
+| scripts/   | the model bench and its figures, the SFDR sweep, the flow and controller bench scripts, plots, the results table, the tx bench's code sources, the layout rule measurements |
+| tests/     | unit tests, test cases, planted faults                                |
+| doc/       | datasheet, design review, design notes, crossing runs, SFDR sweep, plots |
