@@ -106,7 +106,63 @@ The cells are listed below, each in spice/.
 
 ## 5. Typical performance
 
-PERF_TEXT
+The figures in this section are typical, at tt (1.2 V, 27 C) unless a corner is named, and come
+from `make plots` on commit 716f430. That target runs the benches through
+signoff/outside_ci/datasheet.toml (the sign-off corners by the same names, with no rows) and the
+model bench through the sign-off configuration, and scripts/plots.py draws each PNG with a caption
+line naming its bench, corners and commit.
+
+### 5.1 Static transfer
+
+The transfer, INL and DNL below come from the dc bench at tt, ss_cold and ff_hot. INL is worst at
+ss_cold (-0.271 LSB) and DNL at ff_hot (-0.185 LSB); at tt they are -0.101 and -0.146 LSB.
+
+![Transfer, INL and DNL](transfer.png)
+
+### 5.2 Step and wake-up
+
+The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 145.7 ns after the
+code edge, and the step back to 0 takes 196.7 ns. The wake bench's output is within 0.5 LSB of
+midscale 0.63 us after pd is released.
+
+![Full-scale step](step.png)
+
+![Wake-up](wake.png)
+
+### 5.3 Output noise
+
+The output noise is estimated with ngspice's small-signal .noise analysis of the whole core at a
+static code (benches/noise.sp). ngspice has no periodic noise analysis, so the switches and their
+drivers are held at one code, and noise that the 4 MS/s updates fold into the band is not
+included. The figures are therefore an estimate. The bench drives the pins as the transient
+benches do, loads out with 2 pF and tbus with 10 pF and 1 MOhm, and simulates the extracted ladder
+with the transistor schematic of every other block. The table below gives the density at 100 kHz
+and the integral from 1 kHz to 2 MHz at tt.
+
+| Code | Density at 100 kHz | Integral, 1 kHz to 2 MHz | Integral in LSB |
+|------|--------------------|--------------------------|-----------------|
+| 0    | 34 nV/sqrt(Hz)     | 46 uV rms                | 0.024 LSB       |
+| 128  | 142 nV/sqrt(Hz)    | 167 uV rms               | 0.085 LSB       |
+| 255  | 272 nV/sqrt(Hz)    | 317 uV rms               | 0.162 LSB       |
+
+The noise grows with the code because the ladder passes the V-I converter's current noise to the
+output in proportion to the code, with a gain of up to R_f / R_vi = 5 on the 0.1 V tap. At codes
+128 and 255 most of the density at 100 kHz comes from the V-I converter's op-amp and the two
+divider segments below the 0.1 V tap, and at code 0 from the I-V converter's op-amp and the
+segments above the 0.35 V tap (ngspice's per-device noise summary at 100 kHz, run on the same
+netlist outside the bench). The density peaks near 7 MHz, above the band.
+
+The kit's rppd resistor (an r3_cmc device) makes noise in .noise. The bench checks one 38 um
+divider segment alone with no current: 9.83 kOhm and 12.77 nV/sqrt(Hz) at 100 kHz, which equals
+sqrt(4kTR) at 27 C to the printed digits. Noise was run at tt only, with no mismatch samples.
+
+![Output noise density](noise.png)
+
+### 5.4 Spectrum
+
+The model's spectrum for the SFDR row at tt is shown below (section 6).
+
+![Model spectrum](spectrum.png)
 
 ## 6. Real-number model
 
@@ -139,7 +195,18 @@ bench's 32 updates through the model and compares each update, read 10 ns before
 edge, with the same samples of the tx bench's transistor run at tt; the figure is the worst
 difference in LSB. scripts/model_figures.py holds both computations and tests/ holds their tests.
 
-MODEL_TABLE
+The fitted parameters and the model's figures at each corner are listed below, from `signoff run
+signoff/intra_rung.toml` on a copy of commit 1db5db7. match_lsb is judged at tt alone, where it is
+0.277 LSB (update 27, code 55 after 200, the model 0.54 mV high); the planted driver fault of
+section 8 raises it to 8.15 LSB.
+
+| Corner       | tau (ns) | dead_ns | pd_v (V) | LSB (mV) | sfdr_dbc | match_lsb |
+|--------------|----------|---------|----------|----------|----------|-----------|
+| tt           | 31.5     | 427.6   | 0.012    | 1.945    | 66.7     | 0.277     |
+| ss_cold      | 34.8     | 361.9   | 0.134    | 1.928    | 66.8     |           |
+| ss_cold_rlow | 26.2     | 414.7   | 0.139    | 1.925    | 66.5     |           |
+| ss_hot_rlow  | 20.6     | 613.7   | 0.132    | 1.908    | 66.6     |           |
+| ff_hot       | 35.5     | 386.7   | 0.000    | 1.970    | 66.6     |           |
 
 The first-order settling is linear, so the model has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
@@ -287,11 +354,11 @@ and the project's own measurement finds the worst N+ area 8.45 um from a substra
 
 ## 10. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7c012e9 (2026-12-25), which runs
-`signoff run` on signoff/intra_rung.toml, signoff/intra_rung_crossings.toml (the least-drop rows)
-and signoff/ladder.toml (ladder_dnl). Each figure comes from the extracted ladder with the
-transistor schematic of every other block; none comes from a model. The corner is where the
-figure is worst; mismatch rows name their worst sample.
+Every row of the specification's table is listed below with its limit, its worst figure over the
+corners (or mismatch samples) that the row names, and the source of the figure. Transistor figures
+are simulated on the extracted ladder with the transistor schematic of every other block; sfdr
+comes from the model, and model_match compares the model with the transistors. The table is
+written by scripts/results_table.py from the reports of the run that it names.
 
 <!-- results table: generated by scripts/results_table.py, do not edit -->
 
@@ -339,5 +406,9 @@ The open rows stand in signoff/pending with their reasons, and the design notes 
 The 16u/16u mirror of the dump OTA meets both mismatch rows at tt but leaves a slower tail on the
 steps to low codes, so settling is 227 ns at ff_hot (design note 21). At the range crossings
 outside CI (doc/crossings.md, commit 48870de) the dc bench's DNL over 30 samples at ss_cold_rlow
-is 0.84 LSB and settling at ff, 85 C, 1.32 V with wcs rppd is 249 ns; both miss. Noise has not
-been estimated yet.
+is 0.84 LSB and settling at ff, 85 C, 1.32 V with wcs rppd is 249 ns; both miss. The stretch row
+wake_stretch misses; stretch rows gate nothing, and no attempt on it is recorded.
+
+The dump buffer departs from the specification's wording, a five-transistor OTA driving a PMOS
+source device: the OTA drives an nMOS sink against a fixed PMOS source, for the reason given in
+section 3.1.
