@@ -89,11 +89,10 @@ Each was checked with the shortest run that shows it.
    * - C1
      - A capacitance-only extraction hides wire resistance in the legs and lines, worth up to
        0.64 LSB of DNL at code 128.
-     - not built yet
-     - The ladder is not drawn yet. Its extraction must include wire, via and contact resistance
-       of the legs, links and both lines, with the dump buffer's sense point where it is drawn
-       (the dsense pin exists for that).
-     - listed in signoff/pending
+     - held
+     - The ladder is drawn, and its extraction (parasitics "rc") carries wire, via and contact
+       resistance of the legs, links and both lines; it replaces the schematic in every bench.
+     - ladder_dnl and every row on ir_ladder
    * - C2
      - The corner of least ladder drop (ff, -40 C, 1.32 V, wcs rppd) is never run, where a line
        offset costs most INL.
@@ -118,7 +117,7 @@ Each was checked with the shortest run that shows it.
      - held
      - The synchroniser is dropped. test must rise while tclk is low, at least 20 ns before the
        next rising edge, and the first edge shows code 1.
-     - tx (tbus sequence); the ctrl bench is not built yet
+     - tx (tbus sequence), ctrl_failures (the stated timing case)
    * - C6
      - Power-down still draws the 10 uA bias, which the sleep row does not count.
      - held
@@ -186,7 +185,7 @@ design now, and the table names the run that covers it.
      - The controller's simulation-only initial value hides every unknown from a reset test.
      - medium
      - Removed. The tx bench clears the counter with a 1 ns pulse on test.
-     - tx; the reset test is not built yet
+     - tx, ctrl_reset
    * - R17
      - The circuit fault reran the whole-circuit dc sweep at every corner, and the sweep fell back
        to gmin stepping at every code at the slow corners.
@@ -202,6 +201,26 @@ design now, and the table names the run that covers it.
      - low
      - Each figure is cleared before its meas, and a phase that stays cleared is an error.
      - loops
+   * - R19
+     - The controller's six unused step states gave full scale through the code table's default,
+       so a counter that was never cleared passed the reset test (design note 23).
+     - medium
+     - Step 9 has its own entry and the default gives an unknown code.
+     - ctrl_reset
+   * - R20
+     - The model read its parameter names through a string case that Icarus mis-took, and gave tau
+       the power-down level; the first SFDR and match figures came from a model with no settling.
+     - medium
+     - Each parameter is read by its own pattern, and tests/test_ir_model.py checks that each
+       lands in its own place and that a missing or garbled file stops the run.
+     - sfdr, model_match
+   * - R21
+     - The dc sweep never holds the switch drivers, so a driver slip is invisible to every
+       linearity row.
+     - medium
+     - model_match compares the model fitted from the dc sweep with the tx transient, which holds
+       the drivers; the planted fault drivers_bit3_swapped gives 8.15 LSB there.
+     - model_match
 
 4. Changes found in design
 ==========================
