@@ -72,10 +72,13 @@ crossings: rtl layout
 # CI (the tt fit holds the tx transient, about 12 minutes)
 CORNERS := tt,ss_cold,ss_cold_rlow,ss_hot_rlow,ff_hot
 
+# signoff sim exits 1 here because model_match is printed at tt alone; the
+# sweep itself fails on a corner that gave no parameters.
 .PHONY: sfdr-sweep
 sfdr-sweep: rtl layout
+	git describe --always --dirty --abbrev=7 > build/sfdr.commit
 	-signoff sim signoff/intra_rung.toml model --corner $(CORNERS) --out build/sfdr > build/sfdr.log 2>&1
-	$(PYTHON) scripts/sfdr_sweep.py --source "\`signoff sim\` of the model bench on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+	$(PYTHON) scripts/sfdr_sweep.py --source "\`signoff sim\` of the model bench on commit $$(cat build/sfdr.commit), $$(date -u +%Y-%m-%d)" \
 	  build/sfdr/spec/model $(subst $(comma), ,$(CORNERS)) > doc/sfdr_sweep.md
 
 comma := ,
