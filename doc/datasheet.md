@@ -211,7 +211,9 @@ section 8 raises it to 8.15 LSB.
 The first-order settling is linear, so the model has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
 corners and sweeps the SFDR over tone and amplitude into doc/sfdr_sweep.md, where every point is
-kept, including any below 44 dBc.
+kept, including any below 44 dBc. In its run on commit 4c3cd8a all 140 points (four tones from 50
+kHz to 1.9 MHz, seven amplitudes from a quarter to all of half the code range, five corners) lie
+between 51.6 dBc, at a quarter of the range, and 67.6 dBc.
 
 ## 7. Test controller
 
