@@ -325,4 +325,6 @@ loops, 37 s for wake and 22 s for supply at tt, and every figure printed was the
 KLU to the digits shown (loops 60.8393, 71.7124 and 74.5443 degrees; wake 0.62944 us; active
 current 596.12 uA). These were `signoff sim signoff/intra_rung.toml BENCH --corner tt` runs on
 copies of commit 7030cdd. The step limits therefore stay as they were, and every transient and ac
-bench now solves with KLU.
+bench now solves with KLU. In the clean-clone `.ci/run` of commit 29122c3, at those limits, the tx
+bench took about 220 s a corner, settle about 100 s and loops about 90 s, and the whole run 11 min
+20 s with 57 CPU minutes of user time, the model bench and both new faults included.
