@@ -69,7 +69,7 @@ crossings: rtl layout
 	  echo "Verdict: $$(tail -n 1 build/crossings.log)"; } > doc/crossings.md
 
 # model SFDR over tone and amplitude at every corner, from a fresh fit; outside
-# CI (the tt fit holds the tx transient, about 12 minutes)
+# CI (about 5 minutes on eight cores on commit 4c3cd8a)
 CORNERS := tt,ss_cold,ss_cold_rlow,ss_hot_rlow,ff_hot
 
 # signoff sim exits 1 here because model_match is printed at tt alone; the
@@ -106,26 +106,14 @@ plots: layout build/venv/matplotlib.stamp
 
 plot-runs: $(addprefix $(PLOT_DIR)/,$(PLOT_RUNS))
 
-$(PLOT_DIR)/dc_%: FORCE
-	signoff sim -j 1 $(DATASHEET) dc --corner $* --out $@
-	git describe --always --dirty --abbrev=7 > $@.commit
+# A run's name is BENCH_CORNER. The model bench is in the sign-off
+# configuration, whose model rows take no mismatch samples.
+plot_bench  = $(firstword $(subst _, ,$(notdir $@)))
+plot_corner = $(patsubst $(plot_bench)_%,%,$(notdir $@))
+plot_config = $(if $(filter model,$(plot_bench)),signoff/intra_rung.toml,$(DATASHEET))
 
-$(PLOT_DIR)/settle_%: FORCE
-	signoff sim -j 1 $(DATASHEET) settle --corner $* --out $@
-	git describe --always --dirty --abbrev=7 > $@.commit
-
-$(PLOT_DIR)/wake_%: FORCE
-	signoff sim -j 1 $(DATASHEET) wake --corner $* --out $@
-	git describe --always --dirty --abbrev=7 > $@.commit
-
-# the model bench is in the sign-off configuration, whose model rows take no
-# mismatch samples
-$(PLOT_DIR)/model_%: FORCE rtl
-	signoff sim -j 1 signoff/intra_rung.toml model --corner $* --out $@
-	git describe --always --dirty --abbrev=7 > $@.commit
-
-$(PLOT_DIR)/noise_%: FORCE
-	signoff sim -j 1 $(DATASHEET) noise --corner $* --out $@
+$(addprefix $(PLOT_DIR)/,$(PLOT_RUNS)): FORCE rtl
+	signoff sim -j 1 $(plot_config) $(plot_bench) --corner $(plot_corner) --out $@
 	git describe --always --dirty --abbrev=7 > $@.commit
 
 build/venv/matplotlib.stamp:

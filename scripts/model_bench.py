@@ -83,17 +83,20 @@ def spiceinit(folder):
 
 def run_decks(folder, names, header, netlist):
     """Starts every deck at once, one ngspice thread each, and returns each deck's printed figures."""
-    jobs = {}
-    for name in names:
-        deck = write_deck(folder, name, DECKS[name][0], header, netlist)
+    # Every deck is written before any starts, and every run ends before any is judged, so a
+    # failure leaves no ngspice running behind the bench.
+    decks = {name: write_deck(folder, name, DECKS[name][0], header, netlist) for name in names}
+    for deck in decks.values():
         spiceinit(deck.parent)
-        log = open(deck.parent / "run.log", "w")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=deck.parent, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    figures = {}
-    for name, (job, log) in jobs.items():
+    jobs = {}
+    for name, deck in decks.items():
+        with open(deck.parent / "run.log", "w") as log:
+            jobs[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=deck.parent, stdout=log,
+                                          stderr=subprocess.STDOUT)
+    for job in jobs.values():
         job.wait()
-        log.close()
+    figures = {}
+    for name, job in jobs.items():
         text = (folder / name / "run.log").read_text()
         if job.returncode != 0:
             raise BenchError(f"ngspice {name} exited {job.returncode}; see {folder / name / 'run.log'}")
