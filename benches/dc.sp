@@ -2,13 +2,8 @@ ir_core dc transfer over all 256 codes
 *------------------------------------------------------------------------------
 * dc.sp   static transfer, linearity and line match
 *------------------------------------------------------------------------------
-* supplies and references
-Vdd   vdd  0  {vdd}
-Vref  vrs  0  0.6
-Rref  vrs  vref  1k
-Ib    0    ibias  10u
-Rib   ibias 0  1meg
-Cib   ibias 0  1p
+* supplies, references and solver
+.include $ROOT/benches/front.inc
 
 * control pins
 Vpd   pds  0  0
@@ -32,17 +27,17 @@ Vstep step 0  0
 * rails; PSP has no Newton limiting. In dc a driver output sits on vg or
 * vss within microvolts, so the transfer is the same. The transient benches
 * hold the real drivers.
-Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
-Xvi    root sr sr vtap10 iref nb pb vdd 0  ir_vi
+Xbias  ibias vref pd vtap35 vtap10 pb vg vdd 0  ir_bias
+Xvi    root sr sr vtap10 iref ibias pb vdd 0  ir_vi
 Xlad   sum dump root vg 0
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
-Xiv    sum sum vtap35 out nb pb vdd 0  ir_iv
+Xiv    sum sum vtap35 out ibias pb vdd 0  ir_iv
 Xdump  sum dump dump iref
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
-+      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 nb pb vdd 0  ir_dump
++      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 ibias pb vdd 0  ir_dump
 Xtbus  out tbus tben vdd 0  ir_tbus
 Cw_sum sum  0  20f
 Cw_out out  0  20f
@@ -71,13 +66,6 @@ Bswb0 swb0 0  V = v(vg)*(1 - gray(v(step), 1))
 Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
-
-* solver
-* The replica and diode nodes of the ladder and some label pieces of its
-* extraction carry no more than nanoamperes, and KLU found them singular and
-* lost the operating point in one run in ten; 1 TOhm shunts (under 0.4 pA a
-* node) hold them.
-.option klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -2,16 +2,12 @@ ir_core loop gains by Tian's method
 *------------------------------------------------------------------------------
 * loops.sp   V-I, I-V and dump-line phase margins at codes 0, 128, 255
 *------------------------------------------------------------------------------
+.include $ROOT/spice/ir_core.spice
 .param msb=0 lsbs=0 ten=0
 .param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0
 
-* supplies and references
-Vdd   vdd  0  {vdd}
-Vref  vrs  0  0.6
-Rref  vrs  vref  1k
-Ib    0    ibias  10u
-Rib   ibias 0  1meg
-Cib   ibias 0  1p
+* supplies, references and solver
+.include $ROOT/benches/front.inc
 Vpd   pds  0  0
 Rpd   pds  pd    200
 Vten  tens 0  {ten*vdd}
@@ -28,27 +24,8 @@ R1    s6   c1  200
 R0    s6   c0  200
 
 * core, opened at the three sense inputs
-* The wiring is that of ir_core, with each loop's sense input split from the
-* node it senses so that a probe can sit between them.
-Xbias  ibias vref pd vtap35 vtap10 nb pb vg vdd 0  ir_bias
-Xvi    root vif sr vtap10 iref nb pb vdd 0  ir_vi
-Xdrv   c7 c6 c5 c4 c3 c2 c1 c0
-+      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
-+      swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 vg 0  ir_drivers
-Xlad   sum dump root vg 0
-+      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0  ir_ladder
-Xiv    ivn sum vtap35 out nb pb vdd 0  ir_iv
-Xdump  sum dps dump iref
-+      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
-+      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
-+      swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd 0  ir_dump
-Xtbus  out tbus tben vdd 0  ir_tbus
-Cw_sum sum  0  20f
-Cw_out out  0  20f
+Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus
++     sr vif sum ivn dump dps vdd 0  ir_core_open
 
 * probes
 Vpvi  sr   vif  dc 0  ac {avi}
@@ -62,12 +39,6 @@ Ipdp  0    dump dc 0  ac {bdp}
 Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
-
-* solver
-* KLU solves the extracted ladder's sparse matrix about three times faster
-* than the default solver, with the same figures; 1 TOhm shunts hold the
-* replica and diode nodes that carry only nanoamperes (as in the dc bench).
-.option klu rshunt=1e12
 
 .control
 set num_threads=1

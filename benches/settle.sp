@@ -4,13 +4,8 @@ ir_core settling between codes 0, 85, 170 and 255
 *------------------------------------------------------------------------------
 .include $ROOT/spice/ir_core.spice
 
-* supplies and references
-Vdd   vdd  0  {vdd}
-Vref  vrs  0  0.6
-Rref  vrs  vref  1k
-Ib    0    ibias  10u
-Rib   ibias 0  1meg
-Cib   ibias 0  1p
+* supplies, references and solver
+.include $ROOT/benches/front.inc
 
 * control pins
 Vpd   pds  0  0
@@ -45,12 +40,6 @@ Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
 
-* solver
-* KLU solves the extracted ladder's sparse matrix about three times faster
-* than the default solver, with the same figures; 1 TOhm shunts hold the
-* replica and diode nodes that carry only nanoamperes (as in the dc bench).
-.option klu rshunt=1e12
-
 .control
 set num_threads=1
 save v(out) v(xdut.sr)
@@ -70,18 +59,43 @@ let lsb  = (v255 - v0) / 255
 let band = lsb / 2
 
 * settling of each step
+* Each step's settled value must sit within 2 LSB of its code on the line
+* through the code-0 and code-255 levels, so a step that never moves fails.
+* The error 100, 150 and 200 ns after each edge is printed in LSB.
+let codes   = vector(12)
+compose codes values 255 0 85 170 0 170 255 85 255 170 85 0
 let worst   = 0
 let fs_up   = 0
 let fs_down = 0
+let missed  = 0
 let i = 0
 while i < 12
   let te  = edges[i]
   let tf  = te + 590n
   let sel = (t gt te) * (t lt tf)
   let vf  = mean(vout * (t gt tf - 5n) * (t lt tf)) / mean((t gt tf - 5n) * (t lt tf))
+  let off_code = abs(vf - v0 - codes[i] * lsb) / lsb
+  if off_code > 2
+    let missed = missed + 1
+  end
   let out_of_band = sel * (abs(vout - vf) gt band)
   let last = maximum(out_of_band * t)
   let ts = (last - te) * (last gt te) * 1e9
+  let t100 = te + 100n
+  let t150 = te + 150n
+  let t200 = te + 200n
+  meas tran v100 find v(out) at=$&t100
+  meas tran v150 find v(out) at=$&t150
+  meas tran v200 find v(out) at=$&t200
+  let e100 = abs(v100 - vf) / lsb
+  let e150 = abs(v150 - vf) / lsb
+  let e200 = abs(v200 - vf) / lsb
+  let from = 0
+  if i > 0
+    let from = codes[i - 1]
+  end
+  let to = codes[i]
+  echo "step $&from to $&to: $&ts ns, error $&e100 $&e150 $&e200 LSB at 100 150 200 ns"
   if i = 0
     let fs_up = ts
   end
@@ -105,13 +119,13 @@ let lastsr = maximum(sel * (abs(sr - srf) gt srf * 1e-3) * t)
 let vi_recover_ns = (lastsr - te) * (lastsr gt te) * 1e9
 
 * validity
-if lsb > 1.5m
+if (lsb > 1.5m) and (missed = 0)
   echo "settle_ns = $&worst"
   echo "settle_up_ns = $&fs_up"
   echo "settle_down_ns = $&fs_down"
   echo "vi_recover_ns = $&vi_recover_ns"
 else
-  echo "settle_error: full-scale step of $&lsb V per LSB, not a working DAC"
+  echo "settle_error: $&missed steps off their code, or $&lsb V per LSB"
 end
 .endc
 .end

@@ -5,13 +5,8 @@ ir_core whole circuit with its test controller
 .include $ROOT/spice/ir_core.spice
 .include $ROOT/benches/ir_ctrl_cosim.inc
 
-* supplies and references
-Vdd   vdd  0  {vdd}
-Vref  vrs  0  0.6
-Rref  vrs  vref  1k
-Ib    0    ibias  10u
-Rib   ibias 0  1meg
-Cib   ibias 0  1p
+* supplies, references and solver
+.include $ROOT/benches/front.inc
 Vpd   pds  0  0
 Rpd   pds  pd    200
 
@@ -152,12 +147,6 @@ Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd 0  ir_core
 Cout  out  0  2p
 Ctb   tbus 0  10p
 Rtb   tbus 0  1meg
-
-* solver
-* KLU solves the extracted ladder's sparse matrix about three times faster
-* than the default solver, with the same figures; 1 TOhm shunts hold the
-* replica and diode nodes that carry only nanoamperes (as in the dc bench).
-.option klu rshunt=1e12
 
 .control
 set num_threads=1

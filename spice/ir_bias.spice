@@ -1,11 +1,11 @@
 *------------------------------------------------------------------------------
 * ir_bias.spice   bias lines, reference taps and power-down gating
 *------------------------------------------------------------------------------
-* nb is the ibias pin itself: every nMOS mirror in the core copies the input
-* diode (w=2u l=2u at 10 uA). pb is the gate line of a PMOS diode (w=4u l=2u)
+* Every nMOS mirror in the core copies the input diode on the ibias pin
+* (w=2u l=2u at 10 uA). pb is the gate line of a PMOS diode (w=4u l=2u)
 * carrying one 10 uA copy. In power-down both lines go to their rail, which
 * turns every mirror in the core off, and the divider is cut at its foot.
-.subckt ir_bias ibias vref pd vtap35 vtap10 nb pb vg vdd vss
+.subckt ir_bias ibias vref pd vtap35 vtap10 pb vg vdd vss
 
 * power-down buffers
 XPI1  pdb pd  vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
@@ -15,13 +15,12 @@ XNI2  pdi pdb vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * input diode
 XMIN  ibias ibias vss vss  sg13_lv_nmos  w=2u  l=2u
-Rnb   ibias nb  0.1
 * The pin is pulled to vss in power-down. The bench's source is off then,
 * so this switch carries no more than leakage.
 XMPD  ibias pdi vss vss  sg13_lv_nmos  w=1u  l=0.5u
 
 * PMOS line
-XMN1  pb  nb  vss vss  sg13_lv_nmos  w=2u  l=2u
+XMN1  pb  ibias vss vss  sg13_lv_nmos  w=2u  l=2u
 XMP1  pb  pb  vdd vdd  sg13_lv_pmos  w=4u  l=2u
 XMPU  pb  pdb vdd vdd  sg13_lv_pmos  w=1u  l=0.5u
 
