@@ -4,7 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tx test unit signoff pending crossings clean
+.PHONY: all rtl tx test unit signoff crossings clean
 
 # whole-circuit transient at typical
 all: tx
@@ -16,7 +16,7 @@ build/rtl/ir_ctrl.vvp: rtl/ir_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $<
 	yosys -q -p "read_slang $<; synth -top ir_ctrl; check -assert" > build/rtl/synth.log
 
-tx: rtl
+tx: rtl layout
 	signoff sim signoff/intra_rung.toml tx --corner tt
 
 # controller bench and reset test in Icarus
@@ -67,6 +67,12 @@ crossings: rtl layout
 	  echo "extracted ladder and the schematic of every other block; its last line is the verdict."; echo; \
 	  cat build/crossings/spec/table.md; echo; \
 	  echo "Verdict: $$(tail -n 1 build/crossings.log)"; } > doc/crossings.md
+
+# dump-line buffer offset, the cell alone, over 30 mismatch samples at tt;
+# outside CI (about 10 s). signoff prints the samples' range and sigma.
+.PHONY: dump-offset
+dump-offset:
+	signoff sim signoff/outside_ci/dump_offset.toml dump_offset --out build/dump_offset
 
 # model SFDR over tone and amplitude at every corner, from a fresh fit; outside
 # CI (about 5 minutes on eight cores on commit 4c3cd8a)

@@ -14,7 +14,8 @@ module ir_model_tb;
     // sequence
     // +codes=FILE holds one code a line; code k is applied at first_ns +
     // k * period_ns, and its sample is taken sample_ns after that edge and
-    // written to +samples=FILE. Times are whole nanoseconds, so each sample
+    // written to +samples=FILE. +pd_from_ns and +pd_to_ns, if given, hold pd
+    // high between those instants. Times are whole nanoseconds, so each sample
     // lands on the model's refresh grid; it is read 1 ps later, once the
     // refresh at that instant has run.
     initial begin
@@ -28,6 +29,8 @@ module ir_model_tb;
         int    value;
         int    count;
         int    queue [$];
+        int    pd_from_ns;
+        int    pd_to_ns;
 
         if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("samples=%s", samples_path)
             || !$value$plusargs("first_ns=%d", first_ns) || !$value$plusargs("period_ns=%d", period_ns)
@@ -54,6 +57,16 @@ module ir_model_tb;
 
         pd   = 1'b0;
         code = queue[0];
+        if ($value$plusargs("pd_from_ns=%d", pd_from_ns) && $value$plusargs("pd_to_ns=%d", pd_to_ns)) begin
+            if (pd_from_ns <= 0 || pd_to_ns <= pd_from_ns)
+                $fatal(1, "ir_model_tb: power-down window %0d to %0d ns", pd_from_ns, pd_to_ns);
+            fork
+                begin
+                    #(pd_from_ns) pd = 1'b1;
+                    #(pd_to_ns - pd_from_ns) pd = 1'b0;
+                end
+            join_none
+        end
         #(first_ns);
         count = 0;
         foreach (queue[k]) begin

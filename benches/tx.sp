@@ -179,6 +179,23 @@ while k < 32
   let k = k + 1
 end
 
+* samples after each edge for the model bench
+let delays = vector(4)
+compose delays values 25n 50n 100n 150n
+let k = 0
+while k < 32
+  let j = 0
+  while j < 4
+    let ts = 1000n + k * 250n + delays[j]
+    let sel = (time gt ts - 1n) * (time lt ts + 1n)
+    let sample = mean(v(out) * sel) / mean(sel)
+    let delay_ns = delays[j] * 1e9
+    echo "$&k $&delay_ns $&sample" >> tx_track.txt
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
 * tester sequence on tbus
 let tcodes = vector(10)
 compose tcodes values 0 1 2 4 8 16 32 64 128 255

@@ -16,6 +16,12 @@ import model_figures   # noqa: E402
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MATCH_CORNER = "tt"
+TRACK_NS     = (25, 50, 100, 150)
+
+# wake bench: code 128, power-down from 2 us to 7 us, compared for 1.5 us after release
+WAKE_PD_NS      = (2000, 7000)
+WAKE_WINDOW_NS  = 1500
+WAKE_PERIOD_NS  = 50
 
 # transistor decks and the figures each must print
 DECKS = {
@@ -118,7 +124,7 @@ def write_parameters(path, corner, levels, tau, dead, pd_v):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters, codes, name, first_ns, period_ns, sample_ns):
+def run_model(folder, parameters, codes, name, first_ns, period_ns, sample_ns, pd_ns=None):
     """Plays codes through the model in Icarus and returns one sample an update."""
     image = folder / "ir_model.vvp"
     if not image.exists():
@@ -129,7 +135,9 @@ def run_model(folder, parameters, codes, name, first_ns, period_ns, sample_ns):
     codes_path.write_text("\n".join(str(c) for c in codes) + "\n")
     result = subprocess.run(["vvp", "-n", str(image), f"+ir_model={parameters}", f"+codes={codes_path}",
                              f"+samples={samples_path}", f"+first_ns={first_ns}", f"+period_ns={period_ns}",
-                             f"+sample_ns={sample_ns}"], capture_output=True, text=True)
+                             f"+sample_ns={sample_ns}"]
+                            + ([f"+pd_from_ns={pd_ns[0]}", f"+pd_to_ns={pd_ns[1]}"] if pd_ns else []),
+                            capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise BenchError(f"model run {name} failed: {result.stdout}{result.stderr}")
     return model_figures.read_indexed(samples_path, len(codes))
@@ -156,6 +164,19 @@ def main():
     print(f"model: parameters at {corner} in {parameters.name}: tau {tau:.2f} ns, dead time {dead:.1f} ns, "
           f"{lsb_v * 1e3:.4f} mV a code")
 
+    # wake-up of the model against the wake bench's waveform
+    count = (WAKE_PD_NS[1] + WAKE_WINDOW_NS - 1000) // WAKE_PERIOD_NS
+    model_wake = run_model(folder, parameters, [128] * count, "wake", 1000, WAKE_PERIOD_NS, WAKE_PERIOD_NS // 2,
+                           pd_ns=WAKE_PD_NS)
+    instants = [1000 + k * WAKE_PERIOD_NS + WAKE_PERIOD_NS // 2 for k in range(count)]
+    chosen = [k for k, t in enumerate(instants) if WAKE_PD_NS[1] < t <= WAKE_PD_NS[1] + WAKE_WINDOW_NS]
+    times, values = model_figures.read_waveform(folder / "wake" / "wake_out.txt")
+    transistor_wake = model_figures.sample_waveform(times, values, [instants[k] * 1e-9 for k in chosen])
+    wake_track = model_figures.worst_lsb([model_wake[k] for k in chosen], transistor_wake, lsb_v)
+    print(f"model: wake_track_lsb compares the model's release with the wake bench's, every "
+          f"{WAKE_PERIOD_NS} ns for {WAKE_WINDOW_NS} ns")
+    print(f"wake_track_lsb = {wake_track:.3f}")
+
     # SFDR on the model
     tone = model_figures.tone_codes()
     period_ns = round(1e9 / model_figures.UPDATE_HZ)
@@ -180,6 +201,14 @@ def main():
                              f"{(model[k] - transistor[k]) / lsb_v:+.3f}\n")
         print("model: match_lsb compares the model with the transistor tx run, 32 updates read 10 ns before each edge")
         print(f"match_lsb = {match:.4f}")
+
+        # settling against the transistors, at fixed times after each edge
+        # Update 0 repeats the starting code, so it has no edge.
+        track = model_figures.read_track(folder / "tx" / "tx_track.txt", 32, TRACK_NS)
+        for delay in TRACK_NS:
+            after = run_model(folder, parameters, code_pwl.TX_CODES, f"tx_{delay}ns", 1000, period_ns, delay)
+            worst = model_figures.worst_lsb(after[1:], track[delay][1:], lsb_v)
+            print(f"track_{delay}ns_lsb = {worst:.3f}")
 
 
 if __name__ == "__main__":

@@ -84,7 +84,57 @@ def worst_lsb(model_v, transistor_v, lsb_v):
     return float(np.max(np.abs(model - transistor)) / lsb_v)
 
 
+def sample_waveform(times, values, at):
+    """A waveform's value at each instant of at, linear between its points; at must lie inside it."""
+    t = _finite(times, "sample_waveform times")
+    v = _finite(values, "sample_waveform values", length=t.size)
+    where = _finite(at, "sample_waveform at")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("sample_waveform: times must rise through at least two points")
+    if where.min() < t[0] or where.max() > t[-1]:
+        raise ValueError("sample_waveform: an instant lies outside the waveform")
+    return np.interp(where, t, v).tolist()
+
+
 # ---------------------------------------------------------------- files
+def read_track(path, updates, delays_ns):
+    """Values of 'update delay_ns value' lines as {delay: [value of update 0 .. updates-1]}, each once."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3:
+                raise ValueError(f"{path}:{number}: expected 'update delay_ns value'")
+            update, delay, value = (float(word) for word in words)
+            if update != int(update) or not 0 <= update < updates or round(delay) not in delays_ns:
+                raise ValueError(f"{path}:{number}: update {words[0]} or delay {words[1]} out of range")
+            key = (int(update), round(delay))
+            if key in values or not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: repeated or unreadable sample")
+            values[key] = value
+    if len(values) != updates * len(delays_ns):
+        raise ValueError(f"{path}: {len(values)} samples, not {updates * len(delays_ns)}")
+    return {delay: [values[(k, delay)] for k in range(updates)] for delay in delays_ns}
+
+
+def read_waveform(path):
+    """Times and values of a two-column waveform file (ngspice wrdata)."""
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise ValueError(f"{path}:{number}: expected 'time value'")
+            times.append(float(words[0]))
+            values.append(float(words[1]))
+    return times, values
+
+
+
 def read_indexed(path, count):
     """Values of 'index value' lines, in index order; every index from 0 to count-1 exactly once."""
     values = {}

@@ -3,8 +3,7 @@
 *------------------------------------------------------------------------------
 * sw = d or d delayed, swb = not (d and d delayed): the switch being turned on
 * always rises before its partner falls, so no leg is ever left open. swn and
-* swbn are the inverses that feed the output stages; the dump buffer's bank
-* steers its halves with them.
+* swbn are matched complements of sw and swb for the dump buffer's bank.
 .subckt ir_driver1 d sw swb swn swbn vdd vss
 
 * input buffer
@@ -21,24 +20,50 @@ XC2  c     b    vdd vdd  sg13_lv_pmos  w=1u    l=1u
 XE1  e     c    vss vss  sg13_lv_nmos  w=0.5u  l=1u
 XE2  e     c    vdd vdd  sg13_lv_pmos  w=1u    l=1u
 
-* sw side, nor(b, e) then inverter
-XN1  swn   b    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XN2  swn   e    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+* sw side, nor(b, e)
+XN1  ns    b    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XN2  ns    e    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XN3  sm    b    vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
-XN4  swn   e    sm  vdd  sg13_lv_pmos  w=2u    l=0.13u
+XN4  ns    e    sm  vdd  sg13_lv_pmos  w=2u    l=0.13u
 
-* swb side, nor(a, c) then inverter
-XM1  swbn  a    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
-XM2  swbn  c    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+* swb side, nor(a, c)
+XM1  nsb   a    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XM2  nsb   c    vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XM3  tm    a    vdd vdd  sg13_lv_pmos  w=2u    l=0.13u
-XM4  swbn  c    tm  vdd  sg13_lv_pmos  w=2u    l=0.13u
+XM4  nsb   c    tm  vdd  sg13_lv_pmos  w=2u    l=0.13u
+
+* true and complement split
+* Each nor output feeds a transmission gate on the true path and an inverter
+* of the same drive on the complement path, so sw and swn (swb and swbn)
+* leave the split together and reach their output stages in step.
+XT1  ts    vdd  ns  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XT2  ts    vss  ns  vdd  sg13_lv_pmos  w=1u    l=0.13u
+XI1  cs    ns   vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XI2  cs    ns   vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
+XT3  tsb   vdd  nsb vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XT4  tsb   vss  nsb vdd  sg13_lv_pmos  w=1u    l=0.13u
+XI3  csb   nsb  vss vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XI4  csb   nsb  vdd vdd  sg13_lv_pmos  w=1u    l=0.13u
 
 * output stages
-* Each drives a 35 um2 switch gate (about 0.45 pF) rail to rail in about 1 ns.
-XO1  sw    swn  vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
-XO2  sw    swn  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
-XO3  swb   swbn vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
-XO4  swb   swbn vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
+* Each drives a 35 um2 switch gate and its partner's half-width charge dummy
+* (about 0.6 pF) rail to rail in about 1 ns.
+XO1  sw    ts   vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XO2  sw    ts   vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
+XO3  swb   tsb  vss vss  sg13_lv_nmos  w=1.5u  l=0.13u
+XO4  swb   tsb  vdd vdd  sg13_lv_pmos  w=3u    l=0.13u
+
+* complement output stages
+* Each is loaded by a gate of the switch and dummy's area. Its channel sits at
+* vss, not at the line, so it inverts at a lower gate voltage; the stage is
+* skewed toward its nMOS to hold the edges within 0.2 ns of the switches'
+* at tt, ss_cold and ff_hot.
+XO5  swn   cs   vss vss  sg13_lv_nmos  w=5u    l=0.13u
+XO6  swn   cs   vdd vdd  sg13_lv_pmos  w=2.5u  l=0.13u
+XO7  swbn  csb  vss vss  sg13_lv_nmos  w=5u    l=0.13u
+XO8  swbn  csb  vdd vdd  sg13_lv_pmos  w=2.5u  l=0.13u
+XL1  vss   swn  vss vss  sg13_lv_nmos  w=10.5u l=5u
+XL2  vss   swbn vss vss  sg13_lv_nmos  w=10.5u l=5u
 
 .ends ir_driver1
 

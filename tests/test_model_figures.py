@@ -144,3 +144,44 @@ def test_indexed_file_refuses_missing_or_garbled_lines(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         model_figures.read_indexed(path, 2)
+
+
+# ---------------------------------------------------------------- tracking
+def test_waveform_sampled_between_points():
+    times = [0.0, 1.0, 3.0]
+    values = [0.0, 2.0, -2.0]
+    assert model_figures.sample_waveform(times, values, [0.5, 2.0, 3.0]) == pytest.approx([1.0, 0.0, -2.0])
+
+
+def test_waveform_refuses_an_instant_outside_or_falling_times():
+    with pytest.raises(ValueError):
+        model_figures.sample_waveform([0.0, 1.0], [0.0, 1.0], [1.5])
+    with pytest.raises(ValueError):
+        model_figures.sample_waveform([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], [0.5])
+
+
+def test_track_file_read_by_update_and_delay(tmp_path):
+    path = tmp_path / "track.txt"
+    path.write_text("1 50 0.7\n0 25 0.4\n1 25 0.6\n0 50 0.5\n")
+    track = model_figures.read_track(path, 2, (25, 50))
+    assert track == {25: [0.4, 0.6], 50: [0.5, 0.7]}
+
+
+def test_track_file_with_a_gap_repeat_or_stray_delay_fails(tmp_path):
+    path = tmp_path / "track.txt"
+    for text in ("0 25 0.4\n1 25 0.6\n0 50 0.5\n",
+                 "0 25 0.4\n0 25 0.4\n1 25 0.6\n0 50 0.5\n1 50 0.7\n",
+                 "0 25 0.4\n1 25 0.6\n0 50 0.5\n1 60 0.7\n",
+                 "0 25 0.4\n1 25 x\n0 50 0.5\n1 50 0.7\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            model_figures.read_track(path, 2, (25, 50))
+
+
+def test_waveform_file_of_two_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0e+00  3.5e-01\n 1.0e-09  3.6e-01\n")
+    assert model_figures.read_waveform(path) == ([0.0, 1e-9], [0.35, 0.36])
+    path.write_text(" 0.0e+00  3.5e-01 1\n")
+    with pytest.raises(ValueError):
+        model_figures.read_waveform(path)

@@ -313,7 +313,7 @@ flow then gave 19.43 ns of setup and 0.159 ns of hold slack, against 19.29 and 0
 
 ## 24. Whole-circuit transients and CI time
 
-The clean-clone CI runs of issue 6 took about 153 CPU minutes, against the plan's 120, and the
+The clean-clone CI runs before the model bench took about 150 CPU minutes (148 in the run of commit 56984ab), against the plan's 120, and the
 model bench adds the dc sweep, a full-scale step and the wake-up at five corners plus a second tx
 transient at tt. Coarser step limits were tried first: a 5 ns limit in the tx bench with its
 waveforms linearized for the 2 ns windows took 7 min 9 s at tt against about 11 minutes (worst_lsb
