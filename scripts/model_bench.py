@@ -173,9 +173,15 @@ def main():
     times, values = model_figures.read_waveform(folder / "wake" / "wake_out.txt")
     transistor_wake = model_figures.sample_waveform(times, values, [instants[k] * 1e-9 for k in chosen])
     wake_track = model_figures.worst_lsb([model_wake[k] for k in chosen], transistor_wake, lsb_v)
+    woken = [i for i, k in enumerate(chosen) if instants[k] >= WAKE_PD_NS[1] + wake["wake_us"] * 1e3]
+    if not woken:
+        raise BenchError(f"the wake bench's {wake['wake_us']} us leaves no instant in the window")
+    wake_after = model_figures.worst_lsb([model_wake[chosen[i]] for i in woken],
+                                         [transistor_wake[i] for i in woken], lsb_v)
     print(f"model: wake_track_lsb compares the model's release with the wake bench's, every "
-          f"{WAKE_PERIOD_NS} ns for {WAKE_WINDOW_NS} ns")
+          f"{WAKE_PERIOD_NS} ns for {WAKE_WINDOW_NS} ns; wake_after_lsb from the bench's wake time on")
     print(f"wake_track_lsb = {wake_track:.3f}")
+    print(f"wake_after_lsb = {wake_after:.3f}")
 
     # SFDR on the model
     tone = model_figures.tone_codes()
