@@ -328,3 +328,19 @@ copies of commit 7030cdd. The step limits therefore stay as they were, and every
 bench now solves with KLU. In the clean-clone `.ci/run` of commit 29122c3, at those limits, the tx
 bench took about 220 s a corner, settle about 100 s and loops about 90 s, and the whole run 11 min
 20 s with 57 CPU minutes of user time, the model bench and both new faults included.
+
+## 25. Bank halves one output stage ahead of their legs
+
+The bank's halves were steered by swn and swbn, the inputs of the drivers' output stages, so each
+half moved about one output-stage delay ahead of its leg and added a few femtocoulombs of one sign
+at every toggle. A complement at the same depth cannot come from inverters alone, because one more
+inverter flips the sense. Each nor output now feeds a transmission gate on the true path and an
+inverter on the complement path, and the complements get output stages of their own, each loaded
+by a gate of the switch and dummy's area (w=10.5u l=5u). That load's channel sits at vss rather
+than at the line, so it inverts at a lower gate voltage, and a stage of the switches' own sizes
+left the complements' falling edges 0.5 to 0.7 ns late. The stage is skewed to 5u nMOS and 2.5u
+pMOS, which holds every complement edge within 0.17 ns of its switch's edge at tt, ss_cold and
+ff_hot (a scratch deck of one driver with switch, dummy and bank-gate loads, through
+`signoff sim` at the three corners). The settle bench then gave 220.1 ns at ff_hot and 194.7 ns
+at tt, against 226.2 and 197.1 ns with the old inverses (`signoff sim signoff/intra_rung.toml
+settle --corner C --samples 0` on commit f495bd9 and its parent).
