@@ -6,52 +6,73 @@
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
-* dsense is the OTA's sense input, tied to dump at the top level; the loop
+* dsense is the buffer's sense input, tied to dump at the top level; the loop
 * bench opens the loop there. iref is the bank reference, an eighth of the
 * V-I converter's current, drawn out of the diode here.
 
-* OTA tail, 20 uA
-XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
+* The sink is driven by a small fast amplifier that compares the two lines
+* directly. The precise OTA does not drive the line; its output only steers
+* the fast amplifier's balance through a second input pair, so at DC the line
+* offset is the precise OTA's own and the fast amplifier's offset is divided
+* by the precise OTA's gain.
+
+*------------------------------------------------------------------------------
+* precise OTA
+*------------------------------------------------------------------------------
+* tail, 10 uA
+XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u
 
 * input pair
-* 2000 um2 per side, 0.07 mV sigma of offset. The n-well is tied to the
-* common source, so sum sees only part of the gate capacitance. Twice the
-* area would give 0.05 mV, but its drain capacitance on m and o cost 47 to
-* 87 ns of settling (design note 21).
-XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
-XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+* 4000 um2 a side for about 0.05 mV of offset. The sense input is on the
+* output side, so the dump loop never passes through the mirror's pole, and
+* sum reaches the line through the fast amplifier.
+XM1   m     sum    tail  tail  sg13_lv_pmos  w=10u  l=4u   m=100
+XM2   o     dsense tail  tail  sg13_lv_pmos  w=10u  l=4u   m=100
 
 * mirror load
-* The mirror's share of the offset goes as its Vt sigma times gm over the
-* pair's gm, which at a fixed overdrive goes as 1/L: 0.23 mV at l=8u, an
-* estimated 0.12 mV at l=16u. Square, for a diode voltage near 0.39 V,
-* which leaves the pair about 0.2 V at ff_hot. l=32u met the offset too,
-* but its pole near 0.6 MHz, under the crossover, made settling 350 ns
-* (design note 21).
-XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
-XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+* Long for offset; its pole is outside every fast path.
+XM3   m     m      vss   vss   sg13_lv_nmos  w=24u  l=48u  ng=3
+XM4   o     m      vss   vss   sg13_lv_nmos  w=24u  l=48u  ng=3
 
-* output stage
-* The sink works against a 140 uA PMOS source. With the bank it carries the
-* same current at every code, so the OTA output sits near one voltage, which
-* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so
-* every mV between them is about 0.01 mV of line offset. Sinks of 16u/16u
-* and 12u/12u units, which track the mirror best, put 4600 and 2200 um2 of
-* gate on o and cost 25 and 13 degrees of margin, so the sink is eighteen
-* 8u/8u units. Run alone as diodes (mirror device at 10 uA, sink at
-* 140 uA; design note 21), the sink's gate sits from -9.3 mV (ff, 85 C) to
-* +10.0 mV (ss, -40 C) from the mirror's, and its gm is 1.08 mS at ff, 85 C,
-* above twice the ladder's mid-code conductance.
-XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
-XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
+* trim integrator
+* Sets where the trim path hands over to the fast loop, about 1 MHz.
+XCO   o     vss    cap_cmim  w=116u l=116u
+
+* quiet copy of the mirror node
+* The trim pair compares o with m, so the OTA output rests on its diode
+* voltage. The filter keeps m's own swing during a kick out of the fast loop.
+XRM   m     mq     vss   rppd  w=1u   l=192u
+XCM   mq    vss    cap_cmim  w=80u  l=80u
+
+*------------------------------------------------------------------------------
+* fast amplifier and sink
+*------------------------------------------------------------------------------
+* tails, 20 uA each
+XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+
+* line pair
+XMA1  df    dsense ta    ta    sg13_lv_pmos  w=10u  l=2u
+XMA2  y     sum    ta    ta    sg13_lv_pmos  w=10u  l=2u
+
+* trim pair
+XMB1  df    mq     tb    tb    sg13_lv_pmos  w=10u  l=2u   m=4
+XMB2  y     o      tb    tb    sg13_lv_pmos  w=10u  l=2u   m=4
+
+* mirror load
+* Same unit and density as the sink, so y rests near df at every corner.
+XMF1  df    df     vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
+XMF2  y     df     vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
+
+* sink and source, 80 uA
+* The sink's current is set by the fast loop's second pole, not by the
+* mirror: 60 uA left 46 degrees at code 0 at ff_hot.
+XMN   dump  y      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
+XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
-* 18 pF and 3.6 kOhm: the bank leaves only a small residual step, so the
-* loop can cross over lower, near 1.8 MHz. With the 16u/16u mirror the
-* margin is 64 degrees at ff_hot, and the mirror node, not the margin, sets
-* the slow tail of a code change's kick (design note 21).
-XCC  o    cz     cap_cmim   w=110u l=110u
-XRZ  cz   dump   vss  rppd  w=1u   l=14u
+XCF   y     cf     cap_cmim  w=27u  l=27u
+XRF   cf    dump   vss   rppd  w=1u   l=18u
 
 *------------------------------------------------------------------------------
 * feed-forward bank
