@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# code_pwl.py   types out PWL code sources for the tx bench
+# code_pwl.py   types out PWL code sources for the tx and dc benches
 #------------------------------------------------------------------------------
 import argparse
 
 TX_CODES = [0, 255, 127, 128, 0, 128, 127, 255, 64, 191, 32, 223, 16, 239, 8, 247,
             85, 170, 51, 204, 1, 254, 2, 253, 100, 155, 200, 55, 0, 255, 128, 127]
+
+
+def gray_codes(count=256):
+    """The codes in Gray order, so each step flips one bit."""
+    return [index ^ (index >> 1) for index in range(count)]
 
 
 def pwl(levels, start_ns, period_ns, edge_ns):
@@ -22,7 +27,7 @@ def pwl(levels, start_ns, period_ns, edge_ns):
 
 
 def source_line(name, node, points):
-    words = [f"{t:g}n {'{vdd}' if v else '0'}" for t, v in points]
+    words = [f"{t:.10g}n {'{vdd}' if v else '0'}" for t, v in points]
     lines = [f"{name:<5} {node:<4} 0  pwl({words[0]}"]
     for start in range(1, len(words), 4):
         lines.append("+ " + "  ".join(words[start:start + 4]))
@@ -35,10 +40,11 @@ def main():
     parser.add_argument("--start-ns", type=float, default=1000.0)
     parser.add_argument("--period-ns", type=float, default=250.0)
     parser.add_argument("--edge-ns", type=float, default=1.0)
+    parser.add_argument("--gray", action="store_true", help="all 256 codes in Gray order from code 0")
     args = parser.parse_args()
 
     # code 0 before the first update, then the sequence
-    codes = [0] + TX_CODES
+    codes = gray_codes() if args.gray else [0] + TX_CODES
     for bit in range(7, -1, -1):
         levels = [(code >> bit) & 1 for code in codes]
         print(source_line(f"Vc{bit}", f"s{bit}", pwl(levels, args.start_ns, args.period_ns, args.edge_ns)))

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_code_pwl.py   tx bench code sources and their generator
+# test_code_pwl.py   tx and dc bench code sources and their generator
 #------------------------------------------------------------------------------
 import pathlib
 import subprocess
@@ -33,4 +33,19 @@ def test_tx_bench_holds_generated_sources():
     generated = subprocess.run([sys.executable, str(ROOT / "scripts" / "code_pwl.py")],
                                check=True, capture_output=True, text=True).stdout
     bench = (ROOT / "benches" / "tx.sp").read_text()
+    assert generated.strip() in bench
+
+
+def test_gray_order_flips_one_bit_a_step():
+    codes = code_pwl.gray_codes()
+    assert sorted(codes) == list(range(256))
+    for before, after in zip(codes, codes[1:]):
+        assert bin(before ^ after).count("1") == 1
+
+
+def test_dc_bench_holds_generated_sources():
+    generated = subprocess.run([sys.executable, str(ROOT / "scripts" / "code_pwl.py"), "--gray",
+                                "--start-ns", "2005", "--period-ns", "2000", "--edge-ns", "5"],
+                               check=True, capture_output=True, text=True).stdout
+    bench = (ROOT / "benches" / "dc.sp").read_text()
     assert generated.strip() in bench
