@@ -88,10 +88,10 @@ XRF   cf    dump   vss   rppd  w=1u   l=18u
 * line's net demand from ladder and bank is the termination LSB at every
 * code. Bits 1 to 7 are split in halves: half a is on the line while swb is
 * high and half b while sw is low, so through the make-before-break overlap
-* the bank gives half the bit, as the leg does. The inverses come from the
-* drivers' own output-stage inputs (swn, swbn), since local inverters gave
-* the dc solver a second chain to flip at every code. A half that is off the line
-* goes to the spill diode and is never opened. Bit 0 is not split, since
+* the bank gives half the bit, as the leg does. The inverses are the
+* drivers' matched complements (swn, swbn), whose edges keep the switches'
+* timing. A half that is off the line goes to the spill diode and is never
+* opened. Bit 0 is not split, since
 * its overlap error is a fraction of a femtocoulomb.
 
 * reference diode

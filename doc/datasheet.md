@@ -98,7 +98,7 @@ The cells are listed below, each in spice/.
 | ir_bias    | input diode on the ibias pin, PMOS line, rppd divider, gated gate rail vg |
 | ir_vi      | folded-cascode op-amp with PMOS inputs and a wide-swing cascoded load, nMOS feedback device, follower copy of the current for the bank |
 | ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
-| ir_drivers | eight make-before-break driver pairs on vg, with the inverses for the bank |
+| ir_drivers | eight make-before-break driver pairs on vg, with matched complements for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
 | ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs and a 16u/16u mirror, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
