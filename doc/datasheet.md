@@ -183,7 +183,7 @@ writes them to ir_model_CORNER.txt in its run folder.
 
 | Parameter   | Fitted from                                                                  |
 |-------------|------------------------------------------------------------------------------|
-| level[code] | the dc bench's sweep of all 256 codes                                        |
+| level[code] | the dc bench's staircase of all 256 codes                                    |
 | tau         | the slower full-scale step of benches/model_step.sp to 0.5 LSB, divided by ln(510) |
 | dead_ns     | the wake bench's wake time less tau times ln(distance to midscale / 0.5 LSB) |
 | pd_v        | the output just before release in the wake bench                             |
@@ -198,8 +198,9 @@ difference in LSB. scripts/model_figures.py holds both computations and tests/ h
 The fitted parameters and the model's figures at each corner are listed below, from the model
 bench of `.ci/run` on a clean clone of commit 29122c3 (a `signoff run` on a copy of commit 1db5db7
 gave the same figures). match_lsb is judged at tt alone, where it is
-0.277 LSB (update 27, code 55 after 200, the model 0.54 mV high); the planted driver fault of
-section 8 raises it to 8.15 LSB.
+0.277 LSB (update 27, code 55 after 200, the model 0.54 mV high). The planted driver fault of
+section 8 leaves it at 0.17 LSB, because the fitted levels carry the fault as well, and takes
+sfdr_dbc to 30.6 dBc.
 
 | Corner       | tau (ns) | dead_ns | pd_v (V) | LSB (mV) | sfdr_dbc | match_lsb |
 |--------------|----------|---------|----------|----------|----------|-----------|
@@ -319,13 +320,13 @@ extraction.
 
 | Bench  | Figures                                            | Method                                             |
 |--------|----------------------------------------------------|----------------------------------------------------|
-| dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | dc sweep of all 256 codes in Gray order, endpoint fit |
+| dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | transient staircase of all 256 codes in Gray order, 2 us a code, endpoint fit |
 | settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255     |
 | wake   | wake_us                                            | 5 us of power-down, then release at code 128       |
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
 | loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
-| model  | sfdr_dbc, match_lsb                                | dc sweep, full-scale step and wake-up fitted into the model; tone and tx sequence through it (section 6) |
+| model  | sfdr_dbc, match_lsb                                | dc staircase, full-scale step and wake-up fitted into the model; tone and tx sequence through it (section 6) |
 | ctrl   | failures, checks, reset_unknowns                   | controller bench and reset test in Icarus (section 7) |
 | flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA at the slow and fast Liberty corners (section 7) |
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
@@ -340,7 +341,7 @@ Four planted faults are caught, each a patch in tests/faults/ that signoff appli
 |--------------------------------|----------------------------------------------------------|-----------|
 | ladder_short_series_unit       | one series unit of the ladder entered at l=4u            | LVS of the ladder configuration |
 | ladder_layout_missing_via      | a missing via column on one leg in the layout script     | LVS of the ladder configuration |
-| drivers_bit3_swapped           | bit 3's driver instance with its outputs in the wrong order | model_match (the dc sweep never holds the drivers) |
+| drivers_bit3_swapped           | bit 3's driver instance with its outputs in the wrong order | dnl, inl, monotonic, zero_scale and sfdr |
 | ctrl_hold_at_128               | the step counter holds at step 8, so full scale never shows | ctrl_failures |
 
 ## 9. Layout

@@ -328,3 +328,75 @@ copies of commit 7030cdd. The step limits therefore stay as they were, and every
 bench now solves with KLU. In the clean-clone `.ci/run` of commit 29122c3, at those limits, the tx
 bench took about 220 s a corner, settle about 100 s and loops about 90 s, and the whole run 11 min
 20 s with 57 CPU minutes of user time, the model bench and both new faults included.
+
+## 25. Linearity rows on the real switch drivers
+
+The dc bench held ideal sources in place of ir_drivers (note 19), which the specification does not
+allow for a block of the DAC. It now holds ir_core and walks the 256 codes in Gray order as a
+transient staircase. The code pins are driven through 200 Ohm with 5 ns edges, one code every 2 us,
+and each level is read 2.5 ns before the next edge. The time step follows every driver through
+its flip, so Newton is never asked to cross a flip in one step as it was in the dc sweep.
+
+A transient of this length is affordable only with a free time step. Each level is read where the
+loops have settled, so the truncation error on the way to it does not reach the figures: trtol is
+1000, which leaves the step to Newton's convergence, and a 500 ns step limit keeps the last points
+of each dwell close enough to read. The attempts below were made on the dc bench at tt unless
+another corner is named. A time is the user CPU time of `signoff sim -j 1 ... dc --samples 0`, or
+of ngspice alone on a copy of its deck where fewer codes were run, and a level difference is the
+largest over all codes against the dc sweep with ideal drivers at the same corner.
+
+| Staircase                                                | Result                                                  |
+|----------------------------------------------------------|---------------------------------------------------------|
+| pulse sources, 1 us a code, 1 ns edges, default trtol    | 108 timepoints a code, 1.4 s a code (16 codes)          |
+| the same with trtol 50, 200 and 1000                     | 443, 289 and 153 timepoints against 837 (6 codes)       |
+| 2 us a code, trtol 1000, no step limit                   | timestep too small at 250 us (tt) and 290 us (ss_cold)   |
+| the same with trtol 200                                  | timestep too small at 274 us                            |
+| 200 ns step limit, 1 ns edges                            | 74.0 s, levels within 0.10 mLSB                         |
+| 500 ns step limit, 1 ns edges                            | 73.5 s, levels within 0.24 mLSB                         |
+| 1 us a code, 250 ns step limit                           | 65.7 s, levels up to 3.5 mLSB off                       |
+| 5 ns and 0.2 ns edges against 1 ns, 200 ns limit         | 2867 and 3871 Newton iterations against 3323 (32 codes)  |
+| 5 ns edges, 200 ns limit, all codes                      | ff_hot ran through; ss_cold stopped at 320.0025 us      |
+| smooth behavioural edges with no corners                 | timestep too small at the first edge                    |
+| explicit PWL corners, 200 ns limit                       | 61.9 s (tt), 67.0 s (ss_cold), within 0.11 mLSB          |
+| explicit PWL corners, no step limit                      | 49.6 s (tt), 51.6 s (ss_cold), up to 2.9 mLSB off        |
+| explicit PWL corners, 500 ns limit (kept)                | 49.1 s (tt), 52.6 s (ss_cold), within 0.27 and 0.45 mLSB |
+| the same with 4 us a code                                | 66.1 s (ss_cold), 53.1 s (ff_hot)                       |
+
+Every stop of a pulse staircase came just after a corner of a periodic pulse source, where a step
+of zero length had been accepted, and the explicit corners of a PWL source never stopped, so the
+bench types its sources out with scripts/code_pwl.py --gray. A 4 us dwell moves no level by more
+than 0.46 mLSB at ss_cold and 0.52 mLSB at ff_hot against 2 us, so the loops have settled.
+
+The staircase gives the figures of the dc sweep with ideal drivers within 0.001 LSB, as listed
+below from the dc sweep of commit ac9955b and the staircase of commit d0165c6.
+
+| Corner        | Bench     | zero_v (V) | full_v (V) | inl_lsb   | dnl_lsb  | line_mv   | CPU (s) |
+|---------------|-----------|------------|------------|-----------|----------|-----------|---------|
+| tt            | sweep     | 0.347087   | 0.842948   | 0.101346  | 0.145819 | 0.0225654 | 9.2     |
+| tt            | staircase | 0.347087   | 0.842948   | 0.101325  | 0.145980 | 0.0226221 | 49.2    |
+| ss_cold       | sweep     | 0.347609   | 0.839258   | 0.270673  | 0.104846 | 0.109641  | 9.4     |
+| ss_cold       | staircase | 0.347609   | 0.839258   | 0.270629  | 0.105010 | 0.109681  | 51.4    |
+| ff_hot        | sweep     | 0.345528   | 0.847773   | 0.180450  | 0.185451 | 0.0733457 | 9.0     |
+| ff_hot        | staircase | 0.345528   | 0.847773   | 0.180641  | 0.186364 | 0.0737825 | 50.3    |
+| ss_cold_rlow  | sweep     | 0.347050   | 0.837898   | 0.236558  | 0.136705 | 0.109557  | 11.7    |
+| ss_cold_rlow  | staircase | 0.347050   | 0.837897   | 0.236522  | 0.136741 | 0.109596  | 51.5    |
+| ss_hot_rlow   | sweep     | 0.347045   | 0.833645   | 0.0708805 | 0.121316 | 0.0339681 | 9.9     |
+| ss_hot_rlow   | staircase | 0.347045   | 0.833645   | 0.0708455 | 0.121296 | 0.0340768 | 54.4    |
+| ff_cold_rhigh | sweep     | 0.346855   | 0.844205   | 0.156448  | 0.144840 | 0.0260019 | 9.5     |
+| ff_cold_rhigh | staircase | 0.346855   | 0.844206   | 0.156298  | 0.144432 | 0.0260420 | 49.7    |
+
+Per level the two agree within 0.78 mLSB (ff_hot, code 136). The largest difference, the DNL at
+ff_hot, is the drivers' own: the earlier dc sweep with the real drivers, which fell back to a fresh
+operating point at most codes, gave 0.186458 LSB there. The dc bench runs 71 times in a CI run, so
+it now takes about 55 CPU minutes of it against about 13.
+
+With the drivers' 128 devices back in the netlist, the other devices draw their mismatch
+differently again (note 19). The 30-sample runs of commit d0165c6 took 46.9 s a run at tt and
+45.3 s at ff_cold_rhigh. At tt the worst INL is 0.563 LSB (sample 23) and the worst DNL 0.600 LSB
+(sample 26). At ff_cold_rhigh they are 1.173 LSB (sample 3, and sample 23 is also above 1 LSB) and
+0.554 LSB (sample 26), so inl_least_drop_mismatch stays open.
+
+The planted fault drivers_bit3_swapped now shows in the dc rows. At tt it gives 17.19 LSB of DNL,
+16.58 LSB of INL, 16 reversals and a zero-scale output of 0.3627 V; full scale (0.8273 V) and line
+match (0.0226 mV) hold. The model bench fits its levels from the same faulty drivers, so its
+match_lsb stays at 0.17 LSB, and its sfdr_dbc falls to 30.55 dBc.
