@@ -23,17 +23,20 @@
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u
 
 * input pair
-* 5000 um2 a side for about 0.045 mV of offset. More area on sum took the
-* I-V loop's margin at ff_hot under 50 degrees. The sense input is on the
-* output side, so the dump loop never passes through the mirror's pole, and
-* sum reaches the line through the fast amplifier.
-XM1   m     sum    tail  tail  sg13_lv_pmos  w=10u  l=4u   m=125
-XM2   o     dsense tail  tail  sg13_lv_pmos  w=10u  l=4u   m=125
+* 8000 um2 a side for offset. Each gate sits behind 20 kOhm, so the pair's
+* gate capacitance hangs on neither line at the I-V and fast loops'
+* frequencies; without them the I-V loop kept 52 degrees at ff_hot. The
+* sense input is on the output side, so the dump loop never passes through
+* the mirror's pole, and sum reaches the line through the fast amplifier.
+XRI1  sum    gs    vss   rppd  w=0.5u  l=38u
+XRI2  dsense gd    vss   rppd  w=0.5u  l=38u
+XM1   m     gs     tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
+XM2   o     gd     tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
 
 * mirror load
 * Long for offset; its pole is outside every fast path.
-XM3   m     m      vss   vss   sg13_lv_nmos  w=32u  l=64u  ng=4
-XM4   o     m      vss   vss   sg13_lv_nmos  w=32u  l=64u  ng=4
+XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+XM4   o     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
 
 * trim integrator
 * Sets where the trim path hands over to the fast loop, about 1 MHz.
@@ -42,8 +45,8 @@ XCO   o     vss    cap_cmim  w=116u l=116u
 * leakage dummy
 * The mirror's gates take their tunnelling current from m, which at ff_hot
 * left 0.09 mV of line offset. This gate on o draws a matching current; its
-* area was set from runs at ff_hot with and without a full-size dummy.
-XMD   vss   o      vss   vss   sg13_lv_nmos  w=38u  l=38u  ng=4
+* area, 0.7 of one mirror device's, was set from runs at ff_hot.
+XMD   vss   o      vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
 
 * quiet copy of the mirror node
 * The trim pair compares o with m, so the OTA output rests on its diode
