@@ -6,83 +6,41 @@
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
-* dsense is the buffer's sense input, tied to dump at the top level; the loop
+* dsense is the OTA's sense input, tied to dump at the top level; the loop
 * bench opens the loop there. iref is the bank reference, an eighth of the
 * V-I converter's current, drawn out of the diode here.
 
-* The sink is driven by a small fast amplifier that compares the two lines
-* directly. The precise OTA does not drive the line; its output only steers
-* the fast amplifier's balance through a second input pair, so at DC the line
-* offset is the precise OTA's own and the fast amplifier's offset is divided
-* by the precise OTA's gain.
-
-*------------------------------------------------------------------------------
-* precise OTA
-*------------------------------------------------------------------------------
-* tail, 10 uA
-XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u
+* OTA tail, 20 uA
+XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
 
 * input pair
-* 8000 um2 a side for offset. Each gate sits behind 20 kOhm, so the pair's
-* gate capacitance hangs on neither line at the I-V and fast loops'
-* frequencies; without them the I-V loop kept 52 degrees at ff_hot. The
-* sense input is on the output side, so the dump loop never passes through
-* the mirror's pole, and sum reaches the line through the fast amplifier.
-XRI1  sum    gs    vss   rppd  w=0.5u  l=38u
-XRI2  dsense gd    vss   rppd  w=0.5u  l=38u
-XM1   m     gs     tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
-XM2   o     gd     tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
+* 2000 um2 a side for offset. The n-well is tied to the common source, so
+* sum sees only part of the gate capacitance.
+XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
 
 * mirror load
-* Long for offset; its pole is outside every fast path.
-XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
-XM4   o     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+* Long for offset, and square for a diode voltage near 0.39 V, which leaves
+* the pair about 0.2 V at ff_hot. A longer mirror puts its pole under the
+* loop's crossover.
+XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
 
-* trim integrator
-* Sets where the trim path hands over to the fast loop, about 1 MHz.
-XCO   o     vss    cap_cmim  w=116u l=116u
-
-* leakage dummy
-* The mirror's gates take their tunnelling current from m, which at ff_hot
-* left 0.09 mV of line offset. This gate on o draws a matching current; its
-* area, 0.7 of one mirror device's, was set from runs at ff_hot.
-XMD   vss   o      vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
-
-* quiet copy of the mirror node
-* The trim pair compares o with m, so the OTA output rests on its diode
-* voltage. The filter keeps m's own swing during a kick out of the fast loop.
-XRM   m     mq     vss   rppd  w=1u   l=192u
-XCM   mq    vss    cap_cmim  w=80u  l=80u
-
-*------------------------------------------------------------------------------
-* fast amplifier and sink
-*------------------------------------------------------------------------------
-* tails, 20 uA each
-XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
-XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
-
-* line pair
-XMA1  df    dsense ta    ta    sg13_lv_pmos  w=10u  l=2u
-XMA2  y     sum    ta    ta    sg13_lv_pmos  w=10u  l=2u
-
-* trim pair
-XMB1  df    mq     tb    tb    sg13_lv_pmos  w=10u  l=2u   m=4
-XMB2  y     o      tb    tb    sg13_lv_pmos  w=10u  l=2u   m=4
-
-* mirror load
-* Same unit and density as the sink, so y rests near df at every corner.
-XMF1  df    df     vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
-XMF2  y     df     vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
-
-* sink and source, 80 uA
-* The sink's current is set by the fast loop's second pole, not by the
-* mirror: 60 uA left 46 degrees at code 0 at ff_hot.
-XMN   dump  y      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
-XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
+* output stage
+* The sink works against a 140 uA PMOS source. With the bank it carries the
+* same current at every code, so the OTA output sits near one voltage, which
+* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so every
+* mV between them is about 0.01 mV of line offset. Eighteen 8u/8u units put
+* the sink's gate within 10 mV of the mirror's at every corner with 1.08 mS
+* at ff, 85 C; units of the mirror's own size load o too heavily.
+XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
+XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 
 * compensation
-XCF   y     cf     cap_cmim  w=27u  l=27u
-XRF   cf    dump   vss   rppd  w=1u   l=18u
+* The bank leaves only a small residual step, so the loop crosses over near
+* 1.8 MHz.
+XCC  o    cz     cap_cmim   w=110u l=110u
+XRZ  cz   dump   vss  rppd  w=1u   l=14u
 
 *------------------------------------------------------------------------------
 * feed-forward bank
@@ -98,9 +56,8 @@ XRF   cf    dump   vss   rppd  w=1u   l=18u
 * its overlap error is a fraction of a femtocoulomb.
 
 * reference diode
-* One unit carries 1 LSB. 33 units instead of 32 for the 5 uA reference
-* take out the bank's higher drain voltage (0.7 to 1 V against about 0.45 V
-* on the diode); the bank then meets full scale within 2 % at every corner.
+* One unit carries 1 LSB. 33 units for the 5 uA reference take out the
+* bank's higher drain voltage (0.7 to 1 V against 0.45 V on the diode).
 XPR  iref iref   vdd  vdd   sg13_lv_pmos  w=1u   l=2u    m=33
 
 * spill
