@@ -23,20 +23,20 @@ and the run that now covers it.
        device cannot pass 50 uA at ss, -40 C and 1.08 V.
      - high
      - The OTA drives an nMOS device, so its output sits at an nMOS gate voltage at every corner.
-       In the built cell that device is the dump line's sink and the PMOS source is fixed (see 4.1).
+       In the built cell that device is the dump line's sink and the PMOS source is fixed (see 5.1).
      - line_match and dump_phase_margin at all five corners
    * - R2
      - One gain stage leaves a code-dependent line offset of 0.25 to 0.6 mV.
      - high
      - Two stages, with the output sink sized so that the OTA output sits at the mirror's diode
        voltage (first of the mirror's own units, now of 8u/8u units beside a 16u/16u mirror,
-       section 4.2).
+       section 5.2).
      - line_match at all five corners
    * - R3
      - A 0.5 mV (3 sigma) dump offset fails INL in most mismatch seeds.
      - high
      - 2000 um2 input devices with the n-well tied to the pair's source, and a 16u/16u mirror,
-       whose share of the offset is half that of the first 8u/8u mirror (see 4.2).
+       whose share of the offset is half that of the first 8u/8u mirror (see 5.2).
      - inl_mismatch, dnl_mismatch
    * - R4
      - The slow, low-rppd crossings can pull the root to the 0.1 V node.
@@ -153,7 +153,7 @@ design now, and the table names the run that covers it.
      - 10 um2 units for less gate current fail the 30-sample DNL row in 22 % of draws at tt and
        52 % at the least-drop corner.
      - high
-     - Units stay at 35 um2; a replica and one copy a leg cancel the gate current (section 4.3).
+     - Units stay at 35 um2; a replica and one copy a leg cancel the gate current (section 5.3).
      - dnl_mismatch, dnl_least_drop_mismatch, ladder_dnl
    * - R12
      - A bank referred to ibias is 11 % off wherever rppd moves full scale, and the driver
@@ -167,7 +167,7 @@ design now, and the table names the run that covers it.
      - medium
      - Budgets per run: 0.05 mV systematic and 0.06 mV sigma random line offset, 20 % leakage
        residual. A 16u/16u mirror in the dump OTA meets inl_mismatch; the systematic offset is
-       up to 0.11 mV and the least-drop INL over 30 samples 1.06 LSB (section 4.2).
+       up to 0.11 mV and the least-drop INL over 30 samples 1.06 LSB (section 5.2).
      - inl_mismatch, inl_least_drop_mismatch, line_match
    * - R14
      - The ladder alone gives 2.34 LSB of DNL at ff_hot from gate tunnelling.
@@ -222,10 +222,96 @@ design now, and the table names the run that covers it.
        the drivers; the planted fault drivers_bit3_swapped gives 8.15 LSB there.
      - model_match
 
-4. Changes found in design
+4. Review of the built design
+=============================
+
+The landed design was reviewed again as a whole: every cell, bench, the model and controller with
+their benches, the faults and the configurations were read, its CI run was repeated on a clean
+clone, and copies of the design with one part made ideal were run to place the settling tail. The
+findings below were fixed or, where the fix failed, left open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - Settling misses at 227 ns (ff_hot), 217 ns (ss_cold) and 197 ns (tt). The dump loop
+       crosses over at 1.7 to 2.1 MHz, held there by its OTA's mirror, and leaves the lines 1 to
+       3 mV apart from 60 to 150 ns after a code change's kick.
+     - high
+     - Open. Two forms that part speed from precision were built (design note 27). Form B, a
+       fast amplifier on the sink trimmed by the precise OTA, settled in 128 to 165 ns at the five
+       corners with the dump loop at 5 to 9 MHz, but its precise OTA's mirror node could not
+       recover after power-down, and the wake row failed (3.4 us or more). The built buffer stays,
+       with the bank's complements matched (R25).
+     - settling, pending
+   * - R23
+     - The least-drop INL over 30 samples is 1.06 LSB, from the dump OTA's random offset.
+     - high
+     - Open with the built buffer. Form B's 5000 um2 pair and 32u/64u mirror gave 0.056 mV of
+       offset sigma and 0.80 LSB there, and the 8000 um2 pair with a 48u/96u mirror 0.050 mV, but
+       that form failed the wake row (design note 27).
+     - inl_least_drop_mismatch, pending
+   * - R24
+     - The dc bench drove the switch gates from behavioural sources in place of ir_drivers.
+     - medium
+     - The dc bench holds ir_core with its drivers and walks the codes as a transient staircase,
+       about 50 CPU seconds a run, within 0.001 LSB of the behavioural sweep (design note 26).
+     - dc at every corner and sample
+   * - R25
+     - The bank's halves were gated one output-stage delay ahead of their legs.
+     - low
+     - The drivers give matched complements: a transmission gate and an inverter after each nor,
+       and skewed output stages with a switch gate's load, within 0.17 ns of the switches' edges at
+       tt, ss_cold and ff_hot (design note 25).
+     - settling
+   * - R26
+     - A denser dump mirror drags the sink's current up, because the sink's gate sits at the
+       mirror's diode voltage.
+     - high
+     - Form B freed the sink (80 uA, 566 uA in all at tt); its trade came back as the wake-up
+       (design note 27). The built buffer keeps 596 uA at tt, under 1 % of margin.
+     - active_current
+   * - R27
+     - model_match reads both sides where they have settled, so a model with no time constant
+       passes it, and no power-down release is compared.
+     - medium
+     - The model bench prints track_25ns_lsb to track_150ns_lsb after each tx edge, and
+       wake_track_lsb and wake_after_lsb over the wake bench's release.
+     - model bench (printed figures)
+   * - R28
+     - Two fault comments named the wrong catching row.
+     - medium
+     - The ladder unit fault says LVS catches it. The driver fault is aimed at sfdr, because the dc
+       bench now holds the drivers and the model fitted from it carries the slip.
+     - the faults
+   * - R29
+     - No wire load on the dump line, iref, vg or the switch-gate nets, and an ideal 0.1 Ohm
+       resistor in ir_bias.
+     - medium
+     - Estimated loads in ir_core on all of them (20 to 60 fF), and ibias wired straight to the
+       mirrors' gates.
+     - every bench
+   * - R30
+     - The settle bench passed a step that never moved.
+     - low
+     - Each step's settled value must lie within 2 LSB of its code, or no figure is printed.
+     - settle
+   * - R31
+     - The flow reported setup at the slow corner and hold at the fast corner only.
+     - low
+     - Setup and hold at both corners are printed, and the gated figures are the worse of the two.
+     - flow
+
+5. Changes found in design
 ==========================
 
-4.1 Dump-line buffer topology
+5.1 Dump-line buffer topology
 -----------------------------
 
 The plan's buffer (OTA, nMOS device, PMOS mirror onto the dump line) was built first. Its loop
@@ -234,7 +320,7 @@ at the OTA output made it stable, but after a full-scale step the lines stayed 1
 150 ns and took up to 2 us to meet. The built buffer drives an nMOS sink on the dump line
 against a fixed PMOS source, an inverting stage that takes a Miller capacitor.
 
-4.2 Offset against speed
+5.2 Offset against speed
 ------------------------
 
 The dump OTA's mirror sets both its input-referred offset and a pole inside the dump loop. With
@@ -249,7 +335,7 @@ grows to at most 0.11 mV (ss_cold). The mirror's slower pole leaves a tail on th
 codes, so settling grows from 201 to 227 ns (ff_hot); both misses stay in signoff/pending. These
 figures come from a `signoff run` of the three configurations on a copy of commit 48870de.
 
-4.3 Gate-leakage cancellation
+5.3 Gate-leakage cancellation
 -----------------------------
 
 Every conducting unit tunnels gate current from vg into the ladder, and each bit routed to the
@@ -261,7 +347,7 @@ small switches on the leg's own gate signals, so a copy is never cut. The ladder
 2.34 to 0.074 LSB of DNL at ff_hot on the schematic (3 %), and 0.13 to 0.22 LSB on the extraction
 at every corner.
 
-4.4 Feed-forward bank
+5.4 Feed-forward bank
 ---------------------
 
 The plan's bank is eight nMOS sinks on the dump line, drawing from it while their leg is on the

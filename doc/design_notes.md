@@ -416,3 +416,85 @@ The planted fault drivers_bit3_swapped now shows in the dc rows. At tt it gives 
 16.58 LSB of INL, 16 reversals and a zero-scale output of 0.3627 V; full scale (0.8273 V) and line
 match (0.0226 mV) hold. The model bench fits its levels from the same faulty drivers, so its
 match_lsb stays at 0.17 LSB, and its sfdr_dbc falls to 30.55 dBc.
+
+## 27. Dump loop rebuilt in two forms, both failing the wake-up
+
+The dump loop's crossover of 1.7 to 2.1 MHz is held there by its OTA's mirror, whose area sets the
+line offset, so two forms were built that part the loop's speed from the precision device. Neither
+is in the design, because both missed the wake row. Form B's cells are in the history from commit
+c2e9705 to 220b6b6.
+
+Form B puts a small fast amplifier (20 uA tails, 20u/1u mirror of the sink's unit and density) on
+the sink, which it drives through a 1.1 pF Miller capacitor against an 80 uA source, and compares
+the lines directly. The precise five-transistor OTA (10 uA tail) no longer drives the line: its
+output sits on a 20 pF integrator and steers the fast amplifier's balance through a second input
+pair, which compares it with the OTA's own diode node, so at DC the line offset is the precise
+OTA's own and the fast amplifier's offset is divided by the precise OTA's gain. Its sense input is
+on the OTA's output side, so the loop does not pass through the mirror's pole, and the mirror can
+take the area that offset needs. A gate on the OTA output, 0.7 of one mirror device's area,
+matches the mirror's gate tunnelling, which otherwise left 0.09 mV of line offset at ff_hot. The
+figures below are from `signoff sim signoff/intra_rung.toml BENCH --corner C --samples 0` on the
+commits named, settle_ns and the dump loop's crossover and least margin.
+
+| Commit, precise pair and mirror                     | tt       | ss_cold  | ss_cold_rlow | ss_hot_rlow | ff_hot   | dump loop           |
+|-----------------------------------------------------|----------|----------|--------------|-------------|----------|---------------------|
+| ac9955b as built (16u/16u mirror)                   | 197.1 ns |          |              |             | 226.2 ns | 1.7 to 2.1 MHz, 64.3 deg |
+| f495bd9 as built, matched bank complements          | 194.7 ns |          |              |             | 220.1 ns |                     |
+| c2e9705 form B, 4000 um2 pair, 24u/48u mirror        | 144.8 ns |          |              |             | 168.6 ns | 6.0 to 7.2 MHz, 50.3 deg |
+| c1eb5ed form B, 5000 um2 pair, 32u/64u mirror        | 141.5 ns | 156.0 ns | 138.8 ns     | 173.3 ns    | 180.1 ns | 4.4 to 7.1 MHz, 51.9 deg |
+| 220b6b6 form B, 20 kOhm gate resistors, 8000 um2 pair, 48u/96u mirror | 140.1 ns | 150.9 ns | 136.2 ns | 164.5 ns | 128.4 ns | 5.0 to 9.1 MHz, 70.4 deg |
+
+The errors of the twelve steps 100, 150 and 200 ns after each edge at ff_hot, in LSB, are listed
+below for the built design and form B (c1eb5ed, then 220b6b6). At tt, c1eb5ed left at most 6.22,
+0.23 and 0.11 LSB at the three instants and 220b6b6 2.24, 0.27 and 0.12 LSB.
+
+| Step       | built, ff_hot          | c1eb5ed, ff_hot        | 220b6b6, ff_hot        |
+|------------|------------------------|------------------------|------------------------|
+| 0 to 255   | 1.71 / 0.21 / 0.24     | 7.22 / 1.54 / 0.35     | 1.91 / 0.04 / 0.05     |
+| 255 to 0   | 1.60 / 0.58 / 0.67     | 7.64 / 0.64 / 0.09     | 0.44 / 0.17 / 0.03     |
+| 0 to 85    | 0.55 / 0.50 / 0.31     | 0.12 / 0.03 / 0.07     | 1.07 / 0.06 / 0.14     |
+| 85 to 170  | 0.63 / 0.23 / 0.16     | 0.46 / 0.10 / 0.08     | 0.80 / 0.10 / 0.05     |
+| 170 to 0   | 1.33 / 0.58 / 0.60     | 5.34 / 0.49 / 0.05     | 0.30 / 0.11 / 0.02     |
+| 0 to 170   | 1.12 / 0.78 / 0.46     | 1.15 / 0.09 / 0.07     | 2.00 / 0.03 / 0.07     |
+| 170 to 255 | 0.46 / 0.01 / 0.09     | 2.47 / 0.52 / 0.12     | 0.66 / 0.02 / 0.02     |
+| 255 to 85  | 2.14 / 1.28 / 0.70     | 0.48 / 0.04 / 0.11     | 2.30 / 0.07 / 0.06     |
+| 85 to 255  | 0.82 / 0.03 / 0.17     | 5.07 / 1.11 / 0.23     | 1.12 / 0.00 / 0.00     |
+| 255 to 170 | 1.37 / 0.72 / 0.42     | 0.55 / 0.12 / 0.10     | 1.19 / 0.03 / 0.02     |
+| 170 to 85  | 1.99 / 1.16 / 0.68     | 0.33 / 0.08 / 0.10     | 1.28 / 0.07 / 0.02     |
+| 85 to 0    | 0.99 / 0.36 / 0.40     | 3.19 / 0.26 / 0.04     | 0.17 / 0.07 / 0.02     |
+
+The built column is the run of commit ac9955b, and the 220b6b6 figures here and in the table above
+come from one `signoff run signoff/intra_rung.toml` of commit 58ca76a, whose circuit is that of
+220b6b6. Form B met every other target it was run against. On 220b6b6 the dump cell's offset over
+30 samples at tt had a sigma of 0.050 mV (`signoff sim signoff/outside_ci/dump_offset.toml
+dump_offset`), and its nominal offset was within 2.3 uV at tt, ss_cold and ff_hot. The I-V loop kept 58.8 degrees at ff_hot with the 20 kOhm resistors in front
+of the precise pair's gates, against 51.9 degrees without them. The active current was 566.1 uA,
+convert 0.42 LSB at worst (ss_cold), and line_match at most 0.019 mV, in the same run. The
+least-drop INL over 30 samples was 0.797 LSB (sample 17) in a `signoff sim
+signoff/intra_rung_crossings.toml dc` of commit 5af52ca, which holds c1eb5ed's buffer and the real
+drivers.
+
+That same run gave no wake figure at any corner: 4 us after release the output at tt was still
+10 mV from midscale. At release the precise OTA's mirror node has to recharge its gate
+from a 5 uA half-tail, and while it moves the OTA needs an input difference of about
+C dV/dt / gm to supply that current, which the loop turns into a line offset of several mV. The
+attempts below were made on copies of the tree with `signoff sim ... wake --corner C`, at tt
+unless named.
+
+| Attempt                                                                  | Wake-up                      | Offset sigma |
+|--------------------------------------------------------------------------|------------------------------|--------------|
+| 220b6b6 as it stands                                                     | not settled in 4 us           | 0.050 mV     |
+| mirror node and OTA output held by switches in power-down, enable from pb | not settled in 4 us           |              |
+| the same switches on the gate rail vg                                    | not settled in 4 us           |              |
+| trim pair on the mirror node itself, filter removed                      | 4.00 us                      |              |
+| pair drains, mirror drains and both nodes cut in power-down, no filter   | 3.43 us                      | 0.055 mV     |
+| the same with a 4000 um2 pair and 16u/16u mirror                          | 1.39 us, 1.63 to 1.89 us at the slow corners | 0.137 mV |
+| 5000 um2 pair, 24u/32u mirror, 30 uA tail, no switches                    | 3.82 us, 3.05 us at ss_hot_rlow | 0.079 mV   |
+
+With every node cut in power-down the mirror node still fell by 60 to 70 mV, because the mirror
+devices' channel charge moves as their drains collapse, and after release the trim loop rang with
+a period of about 1.5 us. A mirror small enough to wake in time gives back the offset that the
+form was built for. This is design review R26's trade again, now against the wake-up: the offset
+wants a large mirror, and the mirror's charge at release wants a small one or a bias that power-down
+does not allow. The design therefore keeps the built buffer, with the bank's matched complements
+(note 25), and settling and inl_least_drop_mismatch stay open.
