@@ -247,7 +247,8 @@ findings below were fixed or, where the fix failed, left open in signoff/pending
      - Open. Two forms that part speed from precision were built (design note 27). Form B, a
        fast amplifier on the sink trimmed by the precise OTA, settled in 128 to 165 ns at the five
        corners with the dump loop at 5 to 9 MHz, but its precise OTA's mirror node could not
-       recover after power-down, and the wake row failed (3.4 us or more). The built buffer stays,
+       recover after power-down, and the wake row failed: 3.4 us or more with the mirror that its
+       offset needs, 1.6 to 1.9 us at the slow corners with a 16u/16u one. The built buffer stays,
        with the bank's complements matched (R25).
      - settling, pending
    * - R23
