@@ -59,7 +59,9 @@ the diode run of design note 21) against a fixed PMOS source. A feed-forward ban
 sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
 feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
 current at every code and a code change does not step the loop. The bank's halves follow the legs
-through the drivers' overlap, and a half that is off the line goes to a spill diode.
+through the drivers' overlap, steered by complements of the switch signals that each driver makes
+with a transmission gate and an inverter after its nor gates, so their edges stay within 0.2 ns of
+the switches' (design note 25). A half that is off the line goes to a spill diode.
 
 The specification describes the buffer as a five-transistor OTA driving a PMOS source device in
 unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0.2 to 0.5 V away
@@ -341,7 +343,7 @@ Four planted faults are caught, each a patch in tests/faults/ that signoff appli
 |--------------------------------|----------------------------------------------------------|-----------|
 | ladder_short_series_unit       | one series unit of the ladder entered at l=4u            | LVS of the ladder configuration |
 | ladder_layout_missing_via      | a missing via column on one leg in the layout script     | LVS of the ladder configuration |
-| drivers_bit3_swapped           | bit 3's driver instance with its outputs in the wrong order | dnl, inl, monotonic, zero_scale and sfdr |
+| drivers_bit3_swapped           | bit 3's driver instance with its outputs in the wrong order | sfdr, through the model fitted from the dc bench; dnl, inl, monotonic, zero_scale and convert fail as well |
 | ctrl_hold_at_128               | the step counter holds at step 8, so full scale never shows | ctrl_failures |
 
 ## 9. Layout

@@ -422,7 +422,7 @@ match_lsb stays at 0.17 LSB, and its sfdr_dbc falls to 30.55 dBc.
 The dump loop's crossover of 1.7 to 2.1 MHz is held there by its OTA's mirror, whose area sets the
 line offset, so two forms were built that part the loop's speed from the precision device. Neither
 is in the design, because both missed the wake row. Form B's cells are in the history from commit
-c2e9705 to 220b6b6.
+c2e9705 to 220b6b6, and form A's up to c56797f, merged without its changes.
 
 Form B puts a small fast amplifier (20 uA tails, 20u/1u mirror of the sink's unit and density) on
 the sink, which it drives through a 1.1 pF Miller capacitor against an 80 uA source, and compares
@@ -473,6 +473,18 @@ convert 0.42 LSB at worst (ss_cold), and line_match at most 0.019 mV, in the sam
 least-drop INL over 30 samples was 0.797 LSB (sample 17) in a `signoff sim
 signoff/intra_rung_crossings.toml dc` of commit 5af52ca, which holds c1eb5ed's buffer and the real
 drivers.
+
+Form A keeps the five-transistor OTA on a sink of its own (two of its 48u/48u mirror units, 40 uA
+against a 40 uA source, 40 uA tail, fifty 20u/8u pair units a side behind 5 kOhm) and adds a fast
+path beside it: a 20 uA pair with 24 kOhm loads whose output reaches a 30 uA sink and a 30 uA source
+on the dump line only through capacitors, biased through 500 kOhm, so the fast pair's offset never
+reaches the line. The dump line's own capacitance is the loop's dominant pole. In `signoff sim`
+runs of commit 63335e4 (c56797f changes only comments) it settled in 134.7, 133.1, 167.7, 164.2
+and 138.9 ns at tt, ss_cold, ss_cold_rlow, ss_hot_rlow and ff_hot, with no step above 0.11 LSB at
+200 ns at tt and ff_hot, the dump loop at 4.4 to 13.9 MHz with at least 56.7 degrees, 0.055 mV of
+offset sigma and 578.7 uA at tt. Its crossover at ss_hot_rlow (4.4 MHz at code 0) fell short of
+6 MHz. Its wake bench at tt on c56797f did not settle either: 4 us after release the output was
+9.2 mV from midscale.
 
 That same run gave no wake figure at any corner: 4 us after release the output at tt was still
 10 mV from midscale. At release the precise OTA's mirror node has to recharge its gate
