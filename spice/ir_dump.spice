@@ -6,52 +6,81 @@
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
-* dsense is the OTA's sense input, tied to dump at the top level; the loop
+* dsense is the buffer's sense input, tied to dump at the top level; the loop
 * bench opens the loop there. iref is the bank reference, an eighth of the
 * V-I converter's current, drawn out of the diode here.
+*
+* Two paths drive the dump line. A five-transistor OTA and a sink made of its
+* own mirror's unit set the line's DC potential. A small fast pair reaches a
+* sink and a source on the line only through capacitors, so it carries the
+* loop above a few hundred kHz and its offset never reaches the line. The
+* line's own capacitance is the loop's dominant pole.
 
-* OTA tail, 20 uA
-XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
+*------------------------------------------------------------------------------
+* precise path
+*------------------------------------------------------------------------------
+
+* OTA tail, 40 uA
+XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
 * input pair
-* 2000 um2 per side, 0.07 mV sigma of offset. The n-well is tied to the
-* common source, so sum sees only part of the gate capacitance. Twice the
-* area would give 0.05 mV, but its drain capacitance on m and o cost 47 to
-* 87 ns of settling (design note 21).
-XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
-XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+* 8000 um2 a side for offset. Both gates sit behind 40 kOhm and the n-well is
+* on vdd, so the pair's gate capacitance hangs on neither line at the loop's
+* frequencies. With the well on the common source, the tail node under that
+* capacitance recovered slowly from each code change's kick and fed it back
+* into sum, and the output rang for 150 ns.
+XRI1  dsense gd    vss   rppd  w=0.5u  l=76u
+XRI2  sum   gs     vss   rppd  w=0.5u  l=76u
+XM1   m     gd     tail  vdd   sg13_lv_pmos  w=10u   l=4u    m=200
+XM2   o     gs     tail  vdd   sg13_lv_pmos  w=10u   l=4u    m=200
 
 * mirror load
-* The mirror's share of the offset goes as its Vt sigma times gm over the
-* pair's gm, which at a fixed overdrive goes as 1/L: 0.23 mV at l=8u, an
-* estimated 0.12 mV at l=16u. Square, for a diode voltage near 0.39 V,
-* which leaves the pair about 0.2 V at ff_hot. l=32u met the offset too,
-* but its pole near 0.6 MHz, under the crossover, made settling 350 ns
-* (design note 21).
-XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
-XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+* Long for offset. Its pole lies under the handover to the fast path.
+XM3   m     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
+XM4   o     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
 
-* output stage
-* The sink works against a 140 uA PMOS source. With the bank it carries the
-* same current at every code, so the OTA output sits near one voltage, which
-* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so
-* every mV between them is about 0.01 mV of line offset. Sinks of 16u/16u
-* and 12u/12u units, which track the mirror best, put 4600 and 2200 um2 of
-* gate on o and cost 25 and 13 degrees of margin, so the sink is eighteen
-* 8u/8u units. Run alone as diodes (mirror device at 10 uA, sink at
-* 140 uA; design note 21), the sink's gate sits from -9.3 mV (ff, 85 C) to
-* +10.0 mV (ss, -40 C) from the mirror's, and its gm is 1.08 mS at ff, 85 C,
-* above twice the ladder's mid-code conductance.
-XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
-XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
+* sink and source
+* The sink is two mirror units at the mirror's current, so the OTA output
+* sits at the diode voltage, where the OTA's gain of 150 to 220 leaves the
+* line a few hundredths of a mV. Units of another length do not track: a
+* 16u/16u sink under a 48u/48u mirror sat 36 to 56 mV above it. The sink's
+* gate is the precise path's integrating capacitance.
+XMN   dump  o      vss   vss   sg13_lv_nmos  w=48u   l=48u   m=2
+XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
-* compensation
-* 18 pF and 3.6 kOhm: the bank leaves only a small residual step, so the
-* loop can cross over lower, near 1.8 MHz. With the 16u/16u mirror the
-* margin is 64 degrees at ff_hot, and the mirror node, not the margin, sets
-* the slow tail of a code change's kick (design note 21).
-XCC  o    cz     cap_cmim   w=110u l=110u
-XRZ  cz   dump   vss  rppd  w=1u   l=14u
+*------------------------------------------------------------------------------
+* fast path
+*------------------------------------------------------------------------------
+
+* pair, 10 uA a side
+XMA   ta    pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=2
+XA1   xd    dsense ta    ta    sg13_lv_pmos  w=20u   l=0.5u
+XA2   x     sum    ta    ta    sg13_lv_pmos  w=20u   l=0.5u
+XRL1  xd    vss    vss   rppd  w=0.5u  l=70u
+XRL2  x     vss    vss   rppd  w=0.5u  l=70u
+
+* coupling
+* x rises with the dump line and drives the gates of a sink and a source on
+* the line through 8 pF each. 500 kOhm to each gate's bias puts the
+* coupling's corner near 40 kHz, well under the handover.
+XCX   x     a      cap_cmim    w=73u   l=73u
+XCY   x     b      cap_cmim    w=73u   l=73u
+XRB   a     ab     vss   rppd  w=0.5u  l=960u
+XRC   b     pb     vss   rppd  w=0.5u  l=960u
+
+* sink and source, 30 uA each
+* The sink copies three times a diode fed by two units of the source, so
+* the pair carries equal currents and the precise sink keeps its own. The
+* nMOS needs l=2u: at l=1u the copy ran 4 % high at tt and 9 % at ff_hot.
+XPG   ab    pb     vdd   vdd   sg13_lv_pmos  w=1u    l=1u    m=2
+XDG   ab    ab     vss   vss   sg13_lv_nmos  w=2u    l=2u    m=2
+XMF   dump  a      vss   vss   sg13_lv_nmos  w=2u    l=2u    m=6
+XPF   dump  b      vdd   vdd   sg13_lv_pmos  w=1u    l=1u    m=6
+
+* line capacitance
+* Evens out the crossover between code 0, where the ladder hangs on the
+* line, and code 255, where it does not.
+XCD   dump  vss    cap_cmim    w=73u   l=73u
 
 *------------------------------------------------------------------------------
 * feed-forward bank
