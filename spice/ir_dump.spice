@@ -24,15 +24,16 @@
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
 * input pair
-* 8000 um2 a side for offset. Both gates sit behind 40 kOhm and the n-well is
-* on vdd, so the pair's gate capacitance hangs on neither line at the loop's
-* frequencies. With the well on the common source, the tail node under that
-* capacitance recovered slowly from each code change's kick and fed it back
-* into sum, and the output rang for 150 ns.
+* 8000 um2 a side for offset, with the n-well on the common source. Both
+* gates sit behind 40 kOhm, so the pair's gate capacitance hangs on neither
+* line at the loop's frequencies. Without them the tail node, slow under that
+* capacitance, fed each code change's kick back into sum and the output rang
+* for 150 ns. A well on vdd did as well but leaked 1 uA through the gates in
+* power-down.
 XRI1  dsense gd    vss   rppd  w=0.5u  l=76u
 XRI2  sum   gs     vss   rppd  w=0.5u  l=76u
-XM1   m     gd     tail  vdd   sg13_lv_pmos  w=10u   l=4u    m=200
-XM2   o     gs     tail  vdd   sg13_lv_pmos  w=10u   l=4u    m=200
+XM1   m     gd     tail  tail  sg13_lv_pmos  w=10u   l=4u    m=200
+XM2   o     gs     tail  tail  sg13_lv_pmos  w=10u   l=4u    m=200
 
 * mirror load
 * Long for offset. Its pole lies under the handover to the fast path.
@@ -61,10 +62,12 @@ XRL2  x     vss    vss   rppd  w=0.5u  l=70u
 
 * coupling
 * x rises with the dump line and drives the gates of a sink and a source on
-* the line through 8 pF each. 500 kOhm to each gate's bias puts the
-* coupling's corner near 40 kHz, well under the handover.
+* the line through capacitors. With 500 kOhm to each gate's bias the corners
+* sit near 40 and 160 kHz, under the handover. The source's is the higher:
+* its gate's bias jumps to vdd in power-down, and with 8 pF it still drew
+* 0.5 uA through the resistor when the supply bench reads the sleep current.
 XCX   x     a      cap_cmim    w=73u   l=73u
-XCY   x     b      cap_cmim    w=73u   l=73u
+XCY   x     b      cap_cmim    w=37u   l=37u
 XRB   a     ab     vss   rppd  w=0.5u  l=960u
 XRC   b     pb     vss   rppd  w=0.5u  l=960u
 
