@@ -29,25 +29,32 @@ XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 * line at the loop's frequencies. Without them the tail node, slow under that
 * capacitance, fed each code change's kick back into sum and the output rang
 * for 150 ns. A well on vdd did as well but leaked 1 uA through the gates in
-* power-down.
+* power-down. w=5u l=8u keeps the tail high enough for the pair's drains at
+* ff_hot, where 10u/4u left them 0.13 V.
 XRI1  dsense gd    vss   rppd  w=0.5u  l=76u
 XRI2  sum   gs     vss   rppd  w=0.5u  l=76u
-XM1   m     gd     tail  tail  sg13_lv_pmos  w=10u   l=4u    m=200
-XM2   o     gs     tail  tail  sg13_lv_pmos  w=10u   l=4u    m=200
+XM1   m     gd     tail  tail  sg13_lv_pmos  w=5u    l=8u    m=200
+XM2   o     gs     tail  tail  sg13_lv_pmos  w=5u    l=8u    m=200
 
 * mirror load
-* Long for offset. Its pole lies under the handover to the fast path.
+* Long for offset. Its pole now sits in the precise path alone.
 XM3   m     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
 XM4   o     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
 
 * sink and source
 * The sink is two mirror units at the mirror's current, so the OTA output
-* sits at the diode voltage, where the OTA's gain of 150 to 220 leaves the
-* line a few hundredths of a mV. Units of another length do not track: a
-* 16u/16u sink under a 48u/48u mirror sat 36 to 56 mV above it. The sink's
-* gate is the precise path's integrating capacitance.
+* sits at the diode voltage. The OTA's gain is only about 90 at ff_hot, so
+* every mV between the two is 0.01 mV on the line. Units of another length do
+* not track: a 16u/16u sink under a 48u/48u mirror sat 36 to 56 mV above it.
+* The sink's gate is the precise path's integrating capacitance.
 XMN   dump  o      vss   vss   sg13_lv_nmos  w=48u   l=48u   m=2
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
+
+* bleed, about 1.5 uA
+* The source runs at a higher drain voltage than the OTA tail and outruns
+* two mirror units by about 4 %, which held the OTA output 7 mV above the
+* diode (0.08 mV on the line at ff_hot). The bleed takes that excess.
+XMB   dump  nb     vss   vss   sg13_lv_nmos  w=1u    l=6u
 
 *------------------------------------------------------------------------------
 * fast path
