@@ -29,12 +29,14 @@ XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 * line at the loop's frequencies. Without them the tail node, slow under that
 * capacitance, fed each code change's kick back into sum and the output rang
 * for 150 ns. A well on vdd did as well but leaked 1 uA through the gates in
-* power-down. w=5u l=8u keeps the tail high enough for the pair's drains at
-* ff_hot, where 10u/4u left them 0.13 V.
+* power-down. W/L of 2.5 keeps the tail high enough for the pair's drains at
+* ff_hot, where 10u/4u left them 0.13 V. The units are few and wide because
+* the kit draws one width and length error for all copies of an instance:
+* 5u/8u with m=200 gave 0.086 mV of offset sigma against 0.055 mV here.
 XRI1  dsense gd    vss   rppd  w=0.5u  l=76u
 XRI2  sum   gs     vss   rppd  w=0.5u  l=76u
-XM1   m     gd     tail  tail  sg13_lv_pmos  w=5u    l=8u    m=200
-XM2   o     gs     tail  tail  sg13_lv_pmos  w=5u    l=8u    m=200
+XM1   m     gd     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
+XM2   o     gs     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
 
 * mirror load
 * Long for offset. Its pole now sits in the precise path alone.
