@@ -25,16 +25,17 @@ XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
 * input pair
 * 8000 um2 a side for offset, with the n-well on the common source. Both
-* gates sit behind 40 kOhm, so the pair's gate capacitance hangs on neither
-* line at the loop's frequencies. Without them the tail node, slow under that
-* capacitance, fed each code change's kick back into sum and the output rang
-* for 150 ns. A well on vdd did as well but leaked 1 uA through the gates in
-* power-down. W/L of 2.5 keeps the tail high enough for the pair's drains at
+* gates sit behind 5 kOhm. Without it the tail node, slow under the pair's
+* gate capacitance, fed each code change's kick back into sum and the output
+* rang for 150 ns. 40 kOhm isolated the kicks no better in the settle bench,
+* and its pole with that capacitance dug a notch below 0 dB into the loop
+* gain near 150 kHz, where the two paths hand over. A well on vdd leaked
+* 1 uA through the gates in power-down. W/L of 2.5 keeps the tail high enough for the pair's drains at
 * ff_hot, where 10u/4u left them 0.13 V. The units are few and wide because
 * the kit draws one width and length error for all copies of an instance:
 * 5u/8u with m=200 gave 0.086 mV of offset sigma against 0.055 mV here.
-XRI1  dsense gd    vss   rppd  w=0.5u  l=76u
-XRI2  sum   gs     vss   rppd  w=0.5u  l=76u
+XRI1  dsense gd    vss   rppd  w=0.5u  l=10u
+XRI2  sum   gs     vss   rppd  w=0.5u  l=10u
 XM1   m     gd     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
 XM2   o     gs     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
 
