@@ -24,39 +24,36 @@
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
 * input pair
-* 8000 um2 a side for offset, with the n-well on the common source. Both
-* gates sit behind 5 kOhm. Without it the tail node, slow under the pair's
-* gate capacitance, fed each code change's kick back into sum and the output
-* rang for 150 ns. 40 kOhm isolated the kicks no better in the settle bench,
-* and its pole with that capacitance dug a notch below 0 dB into the loop
-* gain near 150 kHz, where the two paths hand over. A well on vdd leaked
-* 1 uA through the gates in power-down. W/L of 2.5 keeps the tail high enough for the pair's drains at
-* ff_hot, where 10u/4u left them 0.13 V. The units are few and wide because
-* the kit draws one width and length error for all copies of an instance:
-* 5u/8u with m=200 gave 0.086 mV of offset sigma against 0.055 mV here.
+* 8000 um2 a side for offset, with the n-well on the common source. 5 kOhm
+* ahead of each gate keeps a code change's kick off the pair's gate
+* capacitance, whose slow tail node otherwise fed it back into sum. More
+* resistance notched the loop gain where the two paths hand over, near
+* 150 kHz. W/L of 2.5 keeps the pair's drains out of triode at ff_hot. The
+* units are few and wide because the kit draws one width and length error
+* for all copies of an instance.
 XRI1  dsense gd    vss   rppd  w=0.5u  l=10u
 XRI2  sum   gs     vss   rppd  w=0.5u  l=10u
 XM1   m     gd     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
 XM2   o     gs     tail  tail  sg13_lv_pmos  w=20u   l=8u    m=50
 
 * mirror load
-* Long for offset. Its pole now sits in the precise path alone.
+* Long for offset; its pole sits in the precise path alone.
 XM3   m     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
 XM4   o     m      vss   vss   sg13_lv_nmos  w=48u   l=48u
 
 * sink and source
 * The sink is two mirror units at the mirror's current, so the OTA output
 * sits at the diode voltage. The OTA's gain is only about 90 at ff_hot, so
-* every mV between the two is 0.01 mV on the line. Units of another length do
-* not track: a 16u/16u sink under a 48u/48u mirror sat 36 to 56 mV above it.
-* The sink's gate is the precise path's integrating capacitance.
+* every mV between the two is 0.01 mV on the line. Units of another length
+* do not track it. The sink's gate is the precise path's integrating
+* capacitance.
 XMN   dump  o      vss   vss   sg13_lv_nmos  w=48u   l=48u   m=2
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u    l=2u    m=4
 
 * bleed, about 1.5 uA
 * The source runs at a higher drain voltage than the OTA tail and outruns
-* two mirror units by about 4 %, which held the OTA output 7 mV above the
-* diode (0.08 mV on the line at ff_hot). The bleed takes that excess.
+* two mirror units by about 4 %. The bleed takes that excess, which would
+* hold the OTA output 7 mV above the diode.
 XMB   dump  nb     vss   vss   sg13_lv_nmos  w=1u    l=6u
 
 *------------------------------------------------------------------------------
@@ -73,9 +70,9 @@ XRL2  x     vss    vss   rppd  w=0.5u  l=70u
 * coupling
 * x rises with the dump line and drives the gates of a sink and a source on
 * the line through capacitors. With 500 kOhm to each gate's bias the corners
-* sit near 40 and 160 kHz, under the handover. The source's is the higher:
-* its gate's bias jumps to vdd in power-down, and with 8 pF it still drew
-* 0.5 uA through the resistor when the supply bench reads the sleep current.
+* sit near 40 and 160 kHz. The source's capacitor is the smaller because its
+* bias jumps to vdd in power-down, and a larger one would still be charging
+* when the sleep current is read.
 XCX   x     a      cap_cmim    w=73u   l=73u
 XCY   x     b      cap_cmim    w=37u   l=37u
 XRB   a     ab     vss   rppd  w=0.5u  l=960u
@@ -84,7 +81,7 @@ XRC   b     pb     vss   rppd  w=0.5u  l=960u
 * sink and source, 30 uA each
 * The sink copies three times a diode fed by two units of the source, so
 * the pair carries equal currents and the precise sink keeps its own. The
-* nMOS needs l=2u: at l=1u the copy ran 4 % high at tt and 9 % at ff_hot.
+* nMOS needs l=2u to hold the copy within 2 %.
 XPG   ab    pb     vdd   vdd   sg13_lv_pmos  w=1u    l=1u    m=2
 XDG   ab    ab     vss   vss   sg13_lv_nmos  w=2u    l=2u    m=2
 XMF   dump  a      vss   vss   sg13_lv_nmos  w=2u    l=2u    m=6
