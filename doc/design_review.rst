@@ -249,7 +249,8 @@ findings below were fixed or, where the fix failed, left open in signoff/pending
        corners with the dump loop at 5 to 9 MHz, but its precise OTA's mirror node could not
        recover after power-down, and the wake row failed: 3.4 us or more with the mirror that its
        offset needs, 1.6 to 1.9 us at the slow corners with a 16u/16u one. The built buffer stays,
-       with the bank's complements matched (R25).
+       with the bank's complements matched (R25). Form A, a capacitively coupled fast path
+       beside the precise OTA, settled in 133 to 168 ns and did not wake within 4 us either.
      - settling, pending
    * - R23
      - The least-drop INL over 30 samples is 1.06 LSB, from the dump OTA's random offset.
