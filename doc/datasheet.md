@@ -198,19 +198,28 @@ edge, with the same samples of the tx bench's transistor run at tt; the figure i
 difference in LSB. scripts/model_figures.py holds both computations and tests/ holds their tests.
 
 The fitted parameters and the model's figures at each corner are listed below, from the model
-bench of `.ci/run` on a clean clone of commit 29122c3 (a `signoff run` on a copy of commit 1db5db7
-gave the same figures). match_lsb is judged at tt alone, where it is
-0.277 LSB (update 27, code 55 after 200, the model 0.54 mV high). The planted driver fault of
-section 8 leaves it at 0.17 LSB, because the fitted levels carry the fault as well, and takes
-sfdr_dbc to 30.6 dBc.
+bench of `make test` on commit f2e0353. match_lsb is judged at tt alone, where it is 0.258 LSB
+(update 27, code 55 after 200, the model 0.50 mV high). The planted driver fault of section 8
+leaves it at 0.17 LSB, because the fitted levels carry the fault as well, and takes sfdr_dbc to
+30.6 dBc (a run of commit d0165c6).
 
-| Corner       | tau (ns) | dead_ns | pd_v (V) | LSB (mV) | sfdr_dbc | match_lsb |
-|--------------|----------|---------|----------|----------|----------|-----------|
-| tt           | 31.5     | 427.6   | 0.012    | 1.945    | 66.7     | 0.277     |
-| ss_cold      | 34.8     | 361.9   | 0.134    | 1.928    | 66.8     |           |
-| ss_cold_rlow | 26.2     | 414.7   | 0.139    | 1.925    | 66.5     |           |
-| ss_hot_rlow  | 20.6     | 613.7   | 0.132    | 1.908    | 66.6     |           |
-| ff_hot       | 35.5     | 386.7   | 0.000    | 1.970    | 66.6     |           |
+| Corner       | tau (ns) | dead_ns | pd_v (V) | LSB (mV) | sfdr_dbc | match_lsb | wake_after_lsb |
+|--------------|----------|---------|----------|----------|----------|-----------|----------------|
+| tt           | 31.2     | 469.5   | -0.023   | 1.945    | 66.7     | 0.258     | 0.94           |
+| ss_cold      | 27.5     | 407.0   | 0.036    | 1.928    | 66.8     |           | 0.27           |
+| ss_cold_rlow | 25.6     | 410.5   | 0.041    | 1.925    | 66.5     |           | 0.97           |
+| ss_hot_rlow  | 20.8     | 586.5   | 0.036    | 1.908    | 66.6     |           | 0.87           |
+| ff_hot       | 34.3     | 393.9   | 0.000    | 1.970    | 66.6     |           | 0.81           |
+
+The model bench also prints how far the model's transitions are from the transistors', as figures
+that no row judges. At tt the model and the tx run differ by at most 25.3, 35.2, 13.0 and 2.2 LSB
+25, 50, 100 and 150 ns after the code edges (track_25ns_lsb to track_150ns_lsb), because the
+transistors' steps are slower at first and carry the dump loop's tail, which one time constant does
+not hold. Over the wake bench's release the model differs by up to 335 to 438 LSB (wake_track_lsb),
+because the transistor output overshoots to about 0.83 V in the first 0.3 us while the model waits
+out its dead time, and by at most 0.97 LSB from the transistors' wake time on (wake_after_lsb, in
+the table). The model is therefore fit for the settled levels and the SFDR, and not for the shape
+of a step or of the wake-up.
 
 The first-order settling is linear, so the model has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
@@ -296,14 +305,18 @@ Each slack is taken by OpenSTA from the routed netlist and the parasitics that O
 from it, with only one corner's Liberty loaded and the clock propagated through the built tree.
 Violations are the detailed router's final DRC count plus the antenna checker's violating nets,
 each read from the flow's own report and checked against the count in its log. The figures below
-come from the flow bench of `.ci/run` on a clean clone of commit 29122c3. scripts/flow alone took
-47 s on eight cores on commit 0b4f919, with the same figures.
+come from the flow bench of `make test` on commit f2e0353, whose controller and flow are those of
+commit 29122c3. The gated setup and hold figures are the worse of the slow and fast corners.
 
-| Figure          | Value    | Limit       | Worst path                                            |
-|-----------------|----------|-------------|-------------------------------------------------------|
-| violations      | 0        | 0           | 0 routing DRC, 0 antenna                              |
-| setup_slack_ns  | 19.431   | at least 0  | recovery of test at the step counter, slow corner     |
-| hold_slack_ns   | 0.159    | at least 0  | code_in[2] to code_out[2], fast corner                |
+| Figure              | Value    | Limit       | Worst path                                            |
+|---------------------|----------|-------------|-------------------------------------------------------|
+| violations          | 0        | 0           | 0 routing DRC, 0 antenna                              |
+| setup_slack_slow_ns | 19.431   |             | recovery of test at the step counter                  |
+| setup_slack_fast_ns | 19.654   |             |                                                       |
+| hold_slack_slow_ns  | 0.376    |             |                                                       |
+| hold_slack_fast_ns  | 0.159    |             | code_in[2] to code_out[2]                             |
+| setup_slack_ns      | 19.431   | at least 0  | the worse of the two corners                          |
+| hold_slack_ns       | 0.159    | at least 0  | the worse of the two corners                          |
 
 The worst setup path of the code itself (code_in to code_out) has 24.3 ns of slack. The picture
 below is ORFS's final_routing image of the flow's run on commit 9fbfa6c, before the unused step
