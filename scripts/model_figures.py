@@ -97,23 +97,29 @@ def sample_waveform(times, values, at):
 
 
 # ---------------------------------------------------------------- files
-def read_track(path, updates, delays_ns):
-    """Values of 'update delay_ns value' lines as {delay: [value of update 0 .. updates-1]}, each once."""
-    values = {}
+def _rows(path, columns, form):
+    """Line number and words of every non-blank line, each of exactly `columns` words."""
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 3:
-                raise ValueError(f"{path}:{number}: expected 'update delay_ns value'")
-            update, delay, value = (float(word) for word in words)
-            if update != int(update) or not 0 <= update < updates or round(delay) not in delays_ns:
-                raise ValueError(f"{path}:{number}: update {words[0]} or delay {words[1]} out of range")
-            key = (int(update), round(delay))
-            if key in values or not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: repeated or unreadable sample")
-            values[key] = value
+            if len(words) != columns:
+                raise ValueError(f"{path}:{number}: expected '{form}'")
+            yield number, words
+
+
+def read_track(path, updates, delays_ns):
+    """Values of 'update delay_ns value' lines as {delay: [value of update 0 .. updates-1]}, each once."""
+    values = {}
+    for number, words in _rows(path, 3, "update delay_ns value"):
+        update, delay, value = (float(word) for word in words)
+        if update != int(update) or not 0 <= update < updates or round(delay) not in delays_ns:
+            raise ValueError(f"{path}:{number}: update {words[0]} or delay {words[1]} out of range")
+        key = (int(update), round(delay))
+        if key in values or not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: repeated or unreadable sample")
+        values[key] = value
     if len(values) != updates * len(delays_ns):
         raise ValueError(f"{path}: {len(values)} samples, not {updates * len(delays_ns)}")
     return {delay: [values[(k, delay)] for k in range(updates)] for delay in delays_ns}
@@ -122,36 +128,23 @@ def read_track(path, updates, delays_ns):
 def read_waveform(path):
     """Times and values of a two-column waveform file (ngspice wrdata)."""
     times, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected 'time value'")
-            times.append(float(words[0]))
-            values.append(float(words[1]))
+    for _, words in _rows(path, 2, "time value"):
+        times.append(float(words[0]))
+        values.append(float(words[1]))
     return times, values
-
 
 
 def read_indexed(path, count):
     """Values of 'index value' lines, in index order; every index from 0 to count-1 exactly once."""
     values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected 'index value'")
-            place, value = float(words[0]), float(words[1])
-            index = int(place)
-            if index != place or not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: index {words[0]} or value {words[1]} unreadable")
-            if index in values or not 0 <= index < count:
-                raise ValueError(f"{path}:{number}: index {index} repeated or out of range")
-            values[index] = value
+    for number, words in _rows(path, 2, "index value"):
+        place, value = float(words[0]), float(words[1])
+        index = int(place)
+        if index != place or not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: index {words[0]} or value {words[1]} unreadable")
+        if index in values or not 0 <= index < count:
+            raise ValueError(f"{path}:{number}: index {index} repeated or out of range")
+        values[index] = value
     if len(values) != count:
         raise ValueError(f"{path}: {len(values)} values, not {count}")
     return [values[i] for i in range(count)]
