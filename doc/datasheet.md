@@ -72,8 +72,9 @@ gate sits within about 10 mV of the mirror's diode voltage over the corners (a r
 devices alone, design note 21), and the PMOS source
 supplies a fixed current. The sink is not made of the mirror's own 16u/16u units, whose gate area
 on the OTA output would cost 25 degrees of the dump loop's margin in a trial; the remaining
-difference gives up to 0.11 mV of systematic line offset (ss_cold, in the clean-clone run of commit
-7c012e9).
+difference gives up to 0.11 mV of systematic line offset (ss_cold, in `make test` on commit
+f2e0353). Two rebuilt buffers that part the loop's speed from the OTA's mirror settled well inside
+200 ns but failed the wake-up, so the built one stays (design note 27).
 
 ### 3.2 Power-down
 
