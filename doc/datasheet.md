@@ -110,7 +110,7 @@ The cells are listed below, each in spice/.
 ## 5. Typical performance
 
 The figures in this section are typical, at tt (1.2 V, 27 C) unless a corner is named, and come
-from `make plots` on commit 716f430. That target runs the benches through
+from `make plots` on commit 680f1c8. That target runs the benches through
 signoff/outside_ci/datasheet.toml (the sign-off corners by the same names, with no rows) and the
 model bench through the sign-off configuration, and scripts/plots.py draws each PNG with a caption
 line naming its bench, corners and commit.
@@ -118,15 +118,16 @@ line naming its bench, corners and commit.
 ### 5.1 Static transfer
 
 The transfer, INL and DNL below come from the dc bench at tt, ss_cold and ff_hot. INL is worst at
-ss_cold (-0.271 LSB) and DNL at ff_hot (-0.185 LSB); at tt they are -0.101 and -0.146 LSB.
+ss_cold (-0.271 LSB) and DNL at ff_hot (-0.186 LSB); at tt they are -0.101 and -0.146 LSB. The dc
+bench holds the real switch drivers and walks the codes as a transient staircase (section 8).
 
 ![Transfer, INL and DNL](transfer.png)
 
 ### 5.2 Step and wake-up
 
-The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 145.7 ns after the
-code edge, and the step back to 0 takes 196.7 ns. The wake bench's output is within 0.5 LSB of
-midscale 0.63 us after pd is released.
+The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 146.7 ns after the
+code edge, and the step back to 0 takes 194.7 ns. The wake bench's output is within 0.5 LSB of
+midscale 0.67 us after pd is released.
 
 ![Full-scale step](step.png)
 
@@ -425,10 +426,12 @@ The figures below come from `.ci/run` on a clean clone of commit 29122c3 (2026-1
 <!-- end of results table -->
 
 The open rows stand in signoff/pending with their reasons, and the design notes keep each attempt.
-The 16u/16u mirror of the dump OTA meets both mismatch rows at tt but leaves a slower tail on the
-steps to low codes, so settling is 227 ns at ff_hot (design note 21). At the range crossings
-outside CI (doc/crossings.md, commit 48870de) the dc bench's DNL over 30 samples at ss_cold_rlow
-is 0.84 LSB and settling at ff, 85 C, 1.32 V with wcs rppd is 249 ns; both miss. The stretch row
+The dump loop crosses over near 2 MHz, held there by its OTA's mirror, so the steps to low codes
+keep a slow tail and settling is 220 ns at ff_hot, and the OTA's random offset (0.121 mV sigma, the
+cell alone) leaves the least-drop INL over 30 samples at 1.34 LSB. Two rebuilt dump loops met both
+rows and failed the wake-up, and are not in the design (design note 27). At the range crossings
+outside CI (doc/crossings.md, commit 680f1c8) settling at ff, 85 C, 1.32 V with wcs rppd is 242 ns,
+the one miss there. The active current keeps under 1 % of margin at tt. The stretch row
 wake_stretch misses; stretch rows gate nothing, and no attempt on it is recorded.
 
 The dump buffer departs from the specification's wording, a five-transistor OTA driving a PMOS
