@@ -338,14 +338,14 @@ extraction.
 | Bench  | Figures                                            | Method                                             |
 |--------|----------------------------------------------------|----------------------------------------------------|
 | dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | transient staircase of all 256 codes in Gray order, 2 us a code, endpoint fit |
-| settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255     |
+| settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255, each checked against its code, with its error 100, 150 and 200 ns after the edge printed |
 | wake   | wake_us                                            | 5 us of power-down, then release at code 128       |
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
 | loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
-| model  | sfdr_dbc, match_lsb                                | dc staircase, full-scale step and wake-up fitted into the model; tone and tx sequence through it (section 6) |
+| model  | sfdr_dbc, match_lsb                                | dc staircase, full-scale step and wake-up fitted into the model; tone and tx sequence through it, with the tracking figures of section 6 printed beside them |
 | ctrl   | failures, checks, reset_unknowns                   | controller bench and reset test in Icarus (section 7) |
-| flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA at the slow and fast Liberty corners (section 7) |
+| flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA, setup and hold at both the slow and fast Liberty corners (section 7) |
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
 
 The model bench runs the tx transient at tt only, where model_match is judged, and the ctrl and
