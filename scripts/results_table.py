@@ -35,8 +35,8 @@ WHERE = {
     "ctrl_checks":     "none (logic)",
     "ctrl_reset":      "none (logic)",
     "flow_violations": "routed block",
-    "flow_setup":      "slow Liberty, 5 % derate",
-    "flow_hold":       "fast Liberty, 5 % derate",
+    "flow_setup":      "slow and fast Liberty, 5 % derate",
+    "flow_hold":       "slow and fast Liberty, 5 % derate",
 }
 
 ITEM    = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")

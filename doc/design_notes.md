@@ -510,3 +510,14 @@ form was built for. This is design review R26's trade again, now against the wak
 wants a large mirror, and the mirror's charge at release wants a small one or a bias that power-down
 does not allow. The design therefore keeps the built buffer, with the bank's matched complements
 (note 25), and settling and inl_least_drop_mismatch stay open.
+
+## 28. CI time with the drivers in the dc bench
+
+The clean-clone `.ci/run` of commit 8af4165 took 25 min 39 s on eight cores and 167 CPU minutes of
+user time, against about 57 for commit 29122c3 and the 120 that CI aims at. The intra_rung
+configuration took 918 s for its rows and 313 s for its two faults, intra_rung_crossings 280 s and
+ladder under a minute. Most of the rise is the dc staircase on the real drivers (note 26), which
+runs 71 times at about 50 to 55 CPU seconds, against about 12 s for the sweep with ideal sources.
+The driver fault now reruns the model bench at all five corners, because it is caught by sfdr
+rather than by model_match at tt. On a two-core machine the run would take about 85 to 90 minutes,
+inside CI's 120 but far from the 30 it aims at. The CPU time stays open in signoff/pending.
