@@ -514,7 +514,7 @@ does not allow. The design therefore keeps the built buffer, with the bank's mat
 ## 28. CI time with the drivers in the dc bench
 
 The clean-clone `.ci/run` of commit 8af4165 took 25 min 39 s on eight cores and 167 CPU minutes of
-user time, against about 57 for commit 29122c3 and the 120 that CI aims at. The intra_rung
+user time, against 55 to 95 in the clean-clone runs of the design before and the 120 that CI aims at. The intra_rung
 configuration took 918 s for its rows and 313 s for its two faults, intra_rung_crossings 280 s and
 ladder under a minute. Most of the rise is the dc staircase on the real drivers (note 26), which
 runs 71 times at about 50 to 55 CPU seconds, against about 12 s for the sweep with ideal sources.
