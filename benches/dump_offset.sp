@@ -2,13 +2,8 @@ ir_dump line offset, the cell alone
 *------------------------------------------------------------------------------
 * dump_offset.sp   dump-line buffer offset at code 0
 *------------------------------------------------------------------------------
-* supplies and references
-Vdd   vdd  0  {vdd}
-Vref  vrs  0  0.6
-Rref  vrs  vref  1k
-Ib    0    ibias  10u
-Rib   ibias 0  1meg
-Cib   ibias 0  1p
+* supplies, references and solver
+.include $ROOT/benches/front.inc
 Vpd   pd   0  0
 Xbias ibias vref pd vtap35 vtap10 pb vg vdd 0  ir_bias
 

@@ -52,8 +52,8 @@ XRZ  cz   dump   vss  rppd  w=1u   l=14u
 * the bank gives half the bit, as the leg does. The inverses are the
 * drivers' matched complements (swn, swbn), whose edges keep the switches'
 * timing. A half that is off the line goes to the spill diode and is never
-* opened. Bit 0 is not split, since
-* its overlap error is a fraction of a femtocoulomb.
+* opened. Bit 0 is not split, since its overlap error is a fraction of a
+* femtocoulomb.
 
 * reference diode
 * One unit carries 1 LSB. 33 units for the 5 uA reference take out the
