@@ -58,7 +58,7 @@ set tend = 11u
 foreach start 0 1
   alterparam pod = $start
   reset
-  save v(out) v(ibias) i(vdd)
+  save v(out) v(ibias) i(vdd) v(xdut.sum) v(xdut.dump)
   tran 1n $tend 0 2n
   let t    = time
   let vout = v(out)
@@ -87,6 +87,13 @@ foreach start 0 1
   let sel  = (t gt tr) * (t lt tend)
   let late = maximum(sel * (abs(vout - vmid) gt lsb / 2) * t)
   let wake = (late - tr) * (late gt tr) * 1e6
+
+  * line difference 0.5, 1 and 1.5 us after release
+  let dline = (v(xdut.dump) - v(xdut.sum)) * 1000
+  meas tran dl05 find dline at=7.5u
+  meas tran dl10 find dline at=8u
+  meas tran dl15 find dline at=8.5u
+  echo "wake: start $start lines apart $&dl05 / $&dl10 / $&dl15 mV at 0.5 / 1 / 1.5 us"
 
   * validity
   * The window must end settled, and power-down must have been real.
