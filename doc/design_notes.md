@@ -521,3 +521,24 @@ runs 71 times at about 50 to 55 CPU seconds, against about 12 s for the sweep wi
 The driver fault now reruns the model bench at all five corners, because it is caught by sfdr
 rather than by model_match at tt. On a two-core machine the run would take about 85 to 90 minutes,
 inside CI's 120 but far from the 30 it aims at. The CPU time stays open in signoff/pending.
+
+## 29. Wake-up of the built buffer from two starts
+
+The wake bench released only after 5 us of power-down that followed an active interval, which
+leaves charge on the internal nodes. It now also releases from the power-down operating point, with
+pd high and the bias source off from time zero, and reports the worse of the two starts. Both
+starts are judged against the midscale level of the active interval before the short power-down.
+The built buffer gives the figures below in `signoff sim signoff/intra_rung.toml wake --corner C`
+on commit cae0edf.
+
+| Corner       | After a short power-down | From the power-down operating point |
+|--------------|--------------------------|-------------------------------------|
+| tt           | 0.671 us                 | 0.609 us                            |
+| ss_cold      | 0.582 us                 | 0.782 us                            |
+| ss_cold_rlow | 0.573 us                 | 0.688 us                            |
+| ss_hot_rlow  | 0.719 us                 | 0.834 us                            |
+| ff_hot       | 0.614 us                 | 0.693 us                            |
+
+Neither start bounds the other, so the row is held to the worse, 0.834 us at ss_hot_rlow. At tt
+the lines stand 2.36 mV apart 0.5 us after the short power-down's release and 2.76 mV apart from
+the power-down operating point, and within 0.08 mV of each other from 1 us on.
