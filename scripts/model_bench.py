@@ -87,31 +87,43 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_decks(folder, names, header, netlist):
-    """Starts every deck at once, one ngspice thread each, and returns each deck's printed figures."""
+def run_decks(folder, names, header, netlist, at_once=2):
+    """Runs the decks, at most at_once at a time on one ngspice thread each, and returns each deck's
+    printed figures and CPU seconds."""
     # Every deck is written before any starts, and every run ends before any is judged, so a
     # failure leaves no ngspice running behind the bench.
     decks = {name: write_deck(folder, name, DECKS[name][0], header, netlist) for name in names}
     for deck in decks.values():
         spiceinit(deck.parent)
-    jobs = {}
-    for name, deck in decks.items():
-        with open(deck.parent / "run.log", "w") as log:
-            jobs[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=deck.parent, stdout=log,
-                                          stderr=subprocess.STDOUT)
-    for job in jobs.values():
-        job.wait()
+    waiting = list(decks)
+    running = {}
+    status = {}
+    seconds = {}
+    while waiting or running:
+        while waiting and len(running) < at_once:
+            name = waiting.pop(0)
+            with open(decks[name].parent / "run.log", "w") as log:
+                job = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=decks[name].parent, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running[job.pid] = (name, job)
+        pid, code, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, job = running.pop(pid)
+        job.returncode = os.waitstatus_to_exitcode(code)
+        status[name] = job.returncode
+        seconds[name] = usage.ru_utime + usage.ru_stime
     figures = {}
-    for name, job in jobs.items():
+    for name in names:
         text = (folder / name / "run.log").read_text()
-        if job.returncode != 0:
-            raise BenchError(f"ngspice {name} exited {job.returncode}; see {folder / name / 'run.log'}")
+        if status[name] != 0:
+            raise BenchError(f"ngspice {name} exited {status[name]}; see {folder / name / 'run.log'}")
         printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE))
         missing = [key for key in DECKS[name][1] if key not in printed]
         if missing or re.search(r"^\w+_error:", text, re.MULTILINE):
             raise BenchError(f"deck {name} gave no {', '.join(missing) or 'valid figures'}")
         figures[name] = {key: float(value) for key, value in printed.items()}
-    return figures
+    return figures, seconds
 
 
 # ---------------------------------------------------------------- model
@@ -151,7 +163,9 @@ def main():
 
     # transistor runs
     names = ["dc", "step", "wake"] + (["tx"] if corner == MATCH_CORNER else [])
-    figures = run_decks(folder, names, header, netlist)
+    figures, seconds = run_decks(folder, names, header, netlist)
+    print("model: CPU seconds " + ", ".join(f"{name} {seconds[name]:.1f}" for name in names)
+          + f", {sum(seconds.values()):.1f} in all")
     levels = model_figures.read_indexed(folder / "dc" / "dc_levels.txt", 256)
     lsb_v = (levels[255] - levels[0]) / 255
 
