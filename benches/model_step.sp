@@ -1,6 +1,6 @@
-ir_core full-scale step for the model's time constant
+ir_core twelve code steps for the model's settling fit
 *------------------------------------------------------------------------------
-* model_step.sp   full-scale rise and fall for the model bench
+* model_step.sp   the settle bench's twelve steps for the model bench
 *------------------------------------------------------------------------------
 .include $ROOT/spice/ir_core.spice
 
@@ -13,17 +13,26 @@ Rpd   pds  pd    200
 Vten  tens 0  0
 Rten  tens tben  200
 
-* code pins
-* Every bit rises at 1 us and falls at 1.6 us.
-Vall  sall 0  pwl(0 0  999.5n 0  1000.5n {vdd}  1599.5n {vdd}  1600.5n 0)
-R7    sall c7  200
-R6    sall c6  200
-R5    sall c5  200
-R4    sall c4  200
-R3    sall c3  200
-R2    sall c2  200
-R1    sall c1  200
-R0    sall c0  200
+* code sequence
+* Codes step every 600 ns from 1 us through 0 255 0 85 170 0 170 255 85 255
+* 170 85 0, which takes each of the twelve steps among the four codes once.
+* The odd bits are high in 170 and 255, the even bits in 85 and 255.
+Vodd  sodd 0  pwl(0 0  999.5n 0  1000.5n {vdd}  1599.5n {vdd}  1600.5n 0
++                 2799.5n 0  2800.5n {vdd}  3399.5n {vdd}  3400.5n 0
++                 3999.5n 0  4000.5n {vdd}  5199.5n {vdd}  5200.5n 0
++                 5799.5n 0  5800.5n {vdd}  6999.5n {vdd}  7000.5n 0)
+Veven seven 0 pwl(0 0  999.5n 0  1000.5n {vdd}  1599.5n {vdd}  1600.5n 0
++                 2199.5n 0  2200.5n {vdd}  2799.5n {vdd}  2800.5n 0
++                 4599.5n 0  4600.5n {vdd}  6399.5n {vdd}  6400.5n 0
++                 6999.5n 0  7000.5n {vdd}  7599.5n {vdd}  7600.5n 0)
+R7    sodd  c7  200
+R5    sodd  c5  200
+R3    sodd  c3  200
+R1    sodd  c1  200
+R6    seven c6  200
+R4    seven c4  200
+R2    seven c2  200
+R0    seven c0  200
 
 * device and loads
 Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd 0  ir_core
@@ -34,33 +43,39 @@ Rtb   tbus 0  1meg
 .control
 set num_threads=1
 save v(out)
-tran 0.2n 2.2u 0 0.5n
+* The step ceiling is 5 ns rather than the settle bench's 0.5 ns, which keeps
+* the run near 35 CPU seconds at tt and moves the fitted tau by about 1 %.
+tran 0.5n 8.2u 0 5n
+wrdata model_step_out.txt v(out)
 
 * levels
-let t    = time
-let vout = v(out)
+let t = time
 meas tran v0   find v(out) at=990n
 meas tran v255 find v(out) at=1590n
-let lsb  = (v255 - v0) / 255
-let band = lsb / 2
+let lsb = (v255 - v0) / 255
 
-* last exit from the 0.5 LSB band of each step
-let up_sel   = (t gt 1000n) * (t lt 1590n)
-let up_last  = maximum(up_sel * (abs(vout - v255) gt band) * t)
-let up_ns    = (up_last - 1000n) * (up_last gt 1000n) * 1e9
-let vend     = mean(vout * (t gt 2185n) * (t lt 2190n)) / mean((t gt 2185n) * (t lt 2190n))
-let dn_sel   = (t gt 1600n) * (t lt 2190n)
-let dn_last  = maximum(dn_sel * (abs(vout - vend) gt band) * t)
-let down_ns  = (dn_last - 1600n) * (dn_last gt 1600n) * 1e9
-let swing_v  = v255 - v0
+* each step's settled value against its code
+let edges = vector(12) * 600n + 1u
+let codes = vector(12)
+compose codes values 255 0 85 170 0 170 255 85 255 170 85 0
+let missed = 0
+let i = 0
+while i < 12
+  let tf = edges[i] + 590n
+  let vf = mean(v(out) * (t gt tf - 5n) * (t lt tf)) / mean((t gt tf - 5n) * (t lt tf))
+  if abs(vf - v0 - codes[i] * lsb) / lsb > 2
+    let missed = missed + 1
+  end
+  let i = i + 1
+end
 
 * validity
-if lsb > 1.5m
-  echo "step_up_ns = $&up_ns"
-  echo "step_down_ns = $&down_ns"
+let swing_v = v255 - v0
+if (lsb > 1.5m) and (missed = 0)
   echo "step_swing_v = $&swing_v"
+  echo "step_missed = $&missed"
 else
-  echo "step_error: full-scale step of $&lsb V per LSB, not a working DAC"
+  echo "step_error: $&missed steps off their code, or $&lsb V per LSB"
 end
 .endc
 .end

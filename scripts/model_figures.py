@@ -24,22 +24,144 @@ def _finite(values, name, length=None):
 
 
 # ---------------------------------------------------------------- fits
-def tau_ns(step_up_ns, step_down_ns, swing_lsb=255.0, band_lsb=0.5):
-    """One time constant whose full-scale step enters the band when the slower transistor step does."""
-    slower = max(step_up_ns, step_down_ns)
-    if not slower > 0 or not swing_lsb > band_lsb > 0:
-        raise ValueError("tau_ns: settling times and swing must be positive")
-    return slower / math.log(swing_lsb / band_lsb)
+def step_segments(times, values, edges_s, span_s, before_s=10e-9, grid_s=1e-9):
+    """Each step of a waveform as (seconds after its edge, values, start value, final value).
+
+    The start value is read before_s ahead of the edge and the final value before_s ahead of
+    the step's end at edge + span_s; the samples lie on a uniform grid from the edge to there."""
+    t = _finite(times, "step_segments times")
+    v = _finite(values, "step_segments values", length=t.size)
+    edges = _finite(edges_s, "step_segments edges")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("step_segments: times must rise through at least two points")
+    if not span_s > 2 * before_s > 0 or not grid_s > 0 or np.any(np.diff(edges) < span_s * (1 - 1e-9)):
+        raise ValueError("step_segments: steps must be longer than twice the guard and must not overlap")
+    if edges[0] - before_s < t[0] or edges[-1] + span_s - before_s > t[-1]:
+        raise ValueError("step_segments: a step lies outside the waveform")
+    segments = []
+    for edge in edges:
+        after = np.arange(0.0, span_s - before_s + grid_s / 2, grid_s)
+        start, final = np.interp([edge - before_s, edge + span_s - before_s], t, v)
+        segments.append((after, np.interp(edge + after, t, v), float(start), float(final)))
+    return segments
 
 
-def dead_ns(wake_ns, tau, mid_v, release_v, lsb_v, band_lsb=0.5):
-    """Dead time after release, so that the model's midscale wake-up takes wake_ns."""
-    if not tau > 0 or not lsb_v > 0 or wake_ns < 0:
-        raise ValueError("dead_ns: needs a positive tau and LSB and a wake time")
-    distance = abs(mid_v - release_v) / (band_lsb * lsb_v)
-    if distance <= 1:
-        return wake_ns
-    return max(0.0, wake_ns - tau * math.log(distance))
+def second_order(after, start, final, delay, tau, damping):
+    """Step from rest at start towards final of a second-order response held for a dead time.
+
+    The response has natural time constant tau and damping factor damping (critical at 1)."""
+    if not tau > 0 or not damping > 0 or not delay >= 0:
+        raise ValueError("second_order: needs a positive tau and damping and a dead time of 0 or more")
+    x = np.maximum(np.asarray(after, dtype=float) - delay, 0.0) / tau
+    if abs(damping - 1) < 1e-6:
+        shape = (1 + x) * np.exp(-x)
+    elif damping < 1:
+        ring = math.sqrt(1 - damping ** 2)
+        shape = np.exp(-damping * x) * (np.cos(ring * x) + damping / ring * np.sin(ring * x))
+    else:
+        spread = math.sqrt(damping ** 2 - 1)
+        slow, fast = damping - spread, damping + spread
+        shape = (fast * np.exp(-slow * x) - slow * np.exp(-fast * x)) / (fast - slow)
+    return final + (start - final) * shape
+
+
+def _simplex(cost, start, scale, iterations=4000, tolerance=1e-9):
+    """Nelder-Mead minimum of cost from start, with a first simplex of the given scale."""
+    points = [np.asarray(start, dtype=float)]
+    for k in range(len(start)):
+        corner = points[0].copy()
+        corner[k] += scale[k]
+        points.append(corner)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[k] for k in order]
+        values = [values[k] for k in order]
+        if values[-1] - values[0] <= tolerance * max(abs(values[0]), 1e-30):
+            break
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            grown = cost(expanded)
+            points[-1], values[-1] = (expanded, grown) if grown < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            inner = centre + 0.5 * (points[-1] - centre)
+            shrunk = cost(inner)
+            if shrunk < values[-1]:
+                points[-1], values[-1] = inner, shrunk
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [cost(point) for point in points]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def fit_settling(segments):
+    """Dead time, time constant and damping of second_order that minimise the squared error
+    over every step together, as (delay, tau, damping, rms error in volts)."""
+    if not segments:
+        raise ValueError("fit_settling: needs at least one step")
+    after, measured, start, final = [], [], [], []
+    for times, values, first, last in segments:
+        times = _finite(times, "fit_settling times")
+        values = _finite(values, "fit_settling values", length=times.size)
+        if not (math.isfinite(first) and math.isfinite(last)):
+            raise ValueError("fit_settling: start and final values must be finite")
+        after.append(times)
+        measured.append(values)
+        start.append(np.full(times.size, first))
+        final.append(np.full(times.size, last))
+    after, measured = np.concatenate(after), np.concatenate(measured)
+    start, final = np.concatenate(start), np.concatenate(final)
+    if not np.any(np.abs(start - final) > 0):
+        raise ValueError("fit_settling: no step moves")
+
+    # delay and tau in ns, so the simplex sees numbers of one size
+    def cost(point):
+        delay, tau, damping = point
+        if delay < 0 or tau <= 0.01 or damping <= 0.01:
+            return math.inf
+        return float(np.mean((second_order(after, start, final, delay * 1e-9, tau * 1e-9, damping)
+                              - measured) ** 2))
+
+    best, least = None, math.inf
+    for guess in ((5.0, 20.0, 0.5), (5.0, 20.0, 1.0), (5.0, 20.0, 2.0)):
+        point, value = _simplex(cost, guess, (5.0, 10.0, 0.2))
+        if value < least:
+            best, least = point, value
+    if not math.isfinite(least):
+        raise ValueError("fit_settling: no finite fit")
+    return best[0] * 1e-9, best[1] * 1e-9, float(best[2]), math.sqrt(least)
+
+
+def release_shape(times, values, release_s, pd_v, mid_v, band_v, step_s=5e-9):
+    """Dead time and normalised shape of a power-down release.
+
+    The dead time is the last point of the step_s grid after release_s before the output first
+    leaves pd_v by more than band_v. The shape is (v - mid_v) / (pd_v - mid_v) at every grid
+    point from there to the waveform's end, so it starts near 1 and ends near 0."""
+    t = _finite(times, "release_shape times")
+    v = _finite(values, "release_shape values", length=t.size)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("release_shape: times must rise through at least two points")
+    if not all(math.isfinite(x) for x in (release_s, pd_v, mid_v, band_v)) or not band_v > 0:
+        raise ValueError("release_shape: release, levels and band must be finite, the band positive")
+    if not t[0] <= release_s < t[-1] - 2 * step_s or not step_s > 0:
+        raise ValueError("release_shape: the release must lie inside the waveform")
+    if abs(pd_v - mid_v) <= 2 * band_v:
+        raise ValueError("release_shape: the power-down level is too close to the active level")
+    grid = release_s + step_s * np.arange(int((t[-1] - release_s) / step_s + 1e-9) + 1)
+    level = np.interp(grid, t, v)
+    left = np.nonzero(np.abs(level - pd_v) > band_v)[0]
+    if left.size == 0:
+        raise ValueError("release_shape: the output never leaves its power-down level")
+    first = max(int(left[0]) - 1, 0)
+    shape = (level[first:] - mid_v) / (pd_v - mid_v)
+    return float(first * step_s), shape.tolist()
 
 
 # ---------------------------------------------------------------- stimulus

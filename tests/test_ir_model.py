@@ -31,36 +31,69 @@ def run(image, *args):
     return result.stdout, words
 
 
-def parameters(tau="25.0", dead="300.0", pd="0.01", levels=256, extra=""):
-    lines = ["# test parameters", f"tau_ns {tau}", f"dead_ns {dead}", f"pd_v {pd}"]
+def parameters(tau="25.0", damping="0.5", delay="4.0", pd="0.01", dead="20.0", step="10.0",
+               levels=256, shape=(1.0, 0.5, -0.2, 0.1), extra=""):
+    lines = ["# test parameters", f"tau_ns {tau}", f"damping {damping}", f"delay_ns {delay}", f"pd_v {pd}",
+             f"wake_dead_ns {dead}", f"wake_step_ns {step}"]
     lines += [f"level {c} {0.3 + 0.002 * c:.6f}" for c in range(levels)]
+    lines += [f"shape {k} {g}" for k, g in enumerate(shape)]
     return "\n".join(lines) + "\n" + extra
+
+
+def underdamped(x, damping):
+    ring = math.sqrt(1 - damping ** 2)
+    return math.exp(-damping * x) * (math.cos(ring * x) + damping / ring * math.sin(ring * x))
 
 
 def test_ideal_without_a_file(image):
     out, words = run(image)
     assert words["start"] == pytest.approx(0.35)
-    assert words["tau"] == pytest.approx(30.0)
+    assert (words["tau"], words["damping"], words["delay"]) == pytest.approx((15.0, 1.0, 0.0))
     assert words["level255"] == pytest.approx(0.85)
-    assert words["one_tau"] == pytest.approx(0.85 - 0.5 * math.exp(-1), abs=1e-6)
+    assert words["one_tau"] == pytest.approx(0.85 - 0.5 * 2 * math.exp(-1), abs=1e-6)
 
 
 def test_each_parameter_lands_in_its_own_place(image, tmp_path):
     path = tmp_path / "p.txt"
     path.write_text(parameters())
     out, words = run(image, f"+ir_model={path}")
-    assert (words["tau"], words["dead"], words["pd"]) == pytest.approx((25.0, 300.0, 0.01))
+    assert (words["tau"], words["damping"], words["delay"], words["pd"]) == pytest.approx((25.0, 0.5, 4.0, 0.01))
+    assert (words["wake_dead"], words["wake_step"], words["points"]) == pytest.approx((20.0, 10.0, 4))
     assert (words["level0"], words["level255"]) == pytest.approx((0.3, 0.81))
-    assert words["one_tau"] == pytest.approx(0.81 - 0.51 * math.exp(-1), abs=1e-6)
+
+
+def test_step_waits_out_the_delay_then_rings(image, tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text(parameters())
+    out, words = run(image, f"+ir_model={path}")
+    assert words["half_delay"] == pytest.approx(0.3, abs=1e-9)
+    assert words["one_tau"] == pytest.approx(0.81 - 0.51 * underdamped(1.0, 0.5), abs=1e-6)
+    assert words["three_tau"] == pytest.approx(0.81 - 0.51 * underdamped(3.0, 0.5), abs=1e-6)
+    assert words["three_tau"] > 0.81
+
+
+def test_release_holds_then_follows_the_shape(image, tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text(parameters())
+    out, words = run(image, f"+ir_model={path}")
+    assert words["powered_down"] == pytest.approx(0.01, abs=1e-6)
+    assert words["release_dead"] == pytest.approx(0.01, abs=1e-6)
+    assert words["release_mid"] == pytest.approx(0.81 + (0.01 - 0.81) * 0.15, abs=1e-6)
+    assert words["released"] == pytest.approx(0.81, abs=1e-6)
 
 
 @pytest.mark.parametrize("text", [
     parameters(levels=255),
     parameters(tau="-1"),
-    parameters(dead="soon"),
+    parameters(damping="0"),
+    parameters(delay="soon"),
     parameters(extra="gain 2\n"),
     parameters().replace("pd_v 0.01\n", ""),
-], ids=["255 levels", "negative tau", "garbled dead time", "unknown name", "no pd_v"])
+    parameters().replace("damping 0.5\n", ""),
+    parameters(shape=(1.0,)),
+    parameters().replace("shape 1 0.5\n", "") + "shape 1 0.5\n",
+], ids=["255 levels", "negative tau", "no damping", "garbled delay", "unknown name", "no pd_v", "damping missing",
+        "one shape point", "shape out of order"])
 def test_missing_or_garbled_file_stops_the_run(image, tmp_path, text):
     path = tmp_path / "p.txt"
     path.write_text(text)
