@@ -171,8 +171,8 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
 
-    # transistor runs
-    names = ["dc", "step", "wake"] + (["tx"] if corner == MATCH_CORNER else [])
+    # transistor runs, longest first
+    names = (["tx"] if corner == MATCH_CORNER else []) + ["wake", "dc", "step"]
     figures, seconds = run_decks(folder, names, header, netlist)
     print("model: CPU seconds " + ", ".join(f"{name} {seconds[name]:.1f}" for name in names)
           + f", {sum(seconds.values()):.1f} in all")

@@ -170,60 +170,87 @@ The model's spectrum for the SFDR row at tt is shown below (section 6).
 
 ## 6. Real-number model
 
-model/ir_model.sv is a real-number SystemVerilog model of the DAC for system simulation. Its
-output follows
+model/ir_model.sv is a real-number SystemVerilog model of the DAC for system simulation. After a
+code edge at te its output follows
 
-    out(t) = level[code] + (v0 - level[code]) * exp(-(t - t0) / tau)
+    out(t) = level[code] + (v0 - level[code]) * h((t - te - delay) / tau)
+    h(x)   = exp(-d x) * (cos(r x) + d / r * sin(r x)),   r = sqrt(1 - d^2)
 
-where each code change at t0 starts a new segment from the value v0 that the output has at that
-moment. In power-down the output relaxes to pd_v with the same tau. At release the segment
-towards level[code] starts dead_ns later, so that a midscale wake-up reaches 0.5 LSB when the
-transistors do. The model reads its parameters from the file named by the plusarg
-+ir_model=FILE; without it, it is the ideal transfer from 0.35 to 0.85 V with a 30 ns tau.
+which is the step response of a second-order low-pass with natural time constant tau and damping
+factor d, held for a dead time delay. The critically damped and overdamped forms are used where d
+is 1 or more. Each segment starts from the value v0 and the slope that the output has when the
+edge arrives, so steps closer together than the settling time add up as in a linear circuit. In
+power-down the output settles to pd_v in the same way. At a release at tr the output holds for
+wake_dead and then follows
+
+    out(t) = level[code] + (v0 - level[code]) * shape((t - tr - wake_dead) / wake_step)
+
+where shape is a table read linearly between its points, which runs from 1 towards 0. After the
+table's last point the remainder settles as after a code edge. The model reads its parameters from
+the file named by the plusarg +ir_model=FILE. Without it, the model is the ideal transfer from
+0.35 to 0.85 V with a 15 ns tau, critical damping, no delay, 0 V in power-down and a release that
+holds for 400 ns.
 
 The model bench (scripts/model_bench.py, a command bench of the sign-off configuration) fits the
 parameters at each corner from transistor simulations of the same corner, as listed below, and
 writes them to ir_model_CORNER.txt in its run folder.
 
-| Parameter   | Fitted from                                                                  |
-|-------------|------------------------------------------------------------------------------|
-| level[code] | the dc bench's staircase of all 256 codes                                    |
-| tau         | the slower full-scale step of benches/model_step.sp to 0.5 LSB, divided by ln(510) |
-| dead_ns     | the wake bench's wake time less tau times ln(distance to midscale / 0.5 LSB) |
-| pd_v        | the output just before release in the wake bench                             |
+| Parameter        | Fitted from                                                                 |
+|------------------|-----------------------------------------------------------------------------|
+| level[code]      | the dc bench's staircase of all 256 codes                                   |
+| delay, tau, d    | least squares over the twelve steps of benches/model_step.sp, each from 10 ns before its edge to 10 ns before the next, on a 1 ns grid |
+| pd_v             | the output just before release in the wake bench's start after a short power-down |
+| wake_dead        | the last 5 ns point after that release before the output leaves pd_v by 0.5 LSB |
+| shape, wake_step | (v - mid_v) / (pd_v - mid_v) of the same release every 5 ns from wake_dead to the end of the run, with mid_v the bench's midscale before power-down |
+
+benches/model_step.sp plays the settle bench's codes (0, 255, 0, 85, 170, 0, 170, 255, 85, 255,
+170, 85 and 0, one every 600 ns from 1 us) with a 5 ns step ceiling. In the fit each step is
+measured from its own settled start and end, so the levels do not enter it. The fit is a
+Nelder-Mead search from three starting dampings (0.5, 1 and 2).
 
 sfdr_dbc plays a coherent tone of 409 cycles in 4096 updates (399.4 kHz at 4 MS/s) at 95 % of
 half the code range through the model in Icarus, samples each update 1 ns before its end, and
 takes the largest bin other than the tone's from DC (excluded) to 2 MHz. match_lsb plays the tx
 bench's 32 updates through the model and compares each update, read 10 ns before the next code
 edge, with the same samples of the tx bench's transistor run at tt; the figure is the worst
-difference in LSB. scripts/model_figures.py holds both computations and tests/ holds their tests.
-
-The fitted parameters and the model's figures at each corner are listed below, from the model
-bench of `make test` on commit f2e0353. match_lsb is judged at tt alone, where it is 0.258 LSB
-(update 27, code 55 after 200, the model 0.50 mV high). The planted driver fault of section 8
-leaves it at 0.17 LSB, because the fitted levels carry the fault as well, and takes sfdr_dbc to
-30.6 dBc (a run of commit d0165c6).
-
-| Corner       | tau (ns) | dead_ns | pd_v (V) | LSB (mV) | sfdr_dbc | match_lsb | wake_after_lsb |
-|--------------|----------|---------|----------|----------|----------|-----------|----------------|
-| tt           | 31.2     | 469.5   | -0.023   | 1.945    | 66.7     | 0.258     | 0.94           |
-| ss_cold      | 27.5     | 407.0   | 0.036    | 1.928    | 66.8     |           | 0.27           |
-| ss_cold_rlow | 25.6     | 410.5   | 0.041    | 1.925    | 66.5     |           | 0.97           |
-| ss_hot_rlow  | 20.8     | 586.5   | 0.036    | 1.908    | 66.6     |           | 0.87           |
-| ff_hot       | 34.3     | 393.9   | 0.000    | 1.970    | 66.6     |           | 0.81           |
+difference in LSB. scripts/model_figures.py holds both computations and the fits, and tests/
+holds their tests.
 
 The model bench also prints how far the model's transitions are from the transistors', as figures
-that no row judges. At tt the model and the tx run differ by at most 25.3, 35.2, 13.0 and 2.2 LSB
-25, 50, 100 and 150 ns after the code edges (track_25ns_lsb to track_150ns_lsb), because the
-transistors' steps are slower at first and carry the dump loop's tail, which one time constant does
-not hold. Over the wake bench's release the model differs by up to 335 to 438 LSB (wake_track_lsb),
-because the transistor output overshoots to about 0.83 V in the first 0.3 us while the model waits
-out its dead time, and by at most 0.97 LSB from the transistors' wake time on (wake_after_lsb, in
-the table). The model is therefore fit for the settled levels and the SFDR, and not for the shape
-of a step or of the wake-up.
+that no row judges. track_25ns_lsb to track_150ns_lsb are the worst differences 25, 50, 100 and
+150 ns after the tx bench's 31 code edges. wake_track_lsb compares the model's release with the
+wake bench's every 50 ns for 1.5 us, and wake_after_lsb does so from the bench's wake time on. The
+release is taken from that same waveform, so the two wake figures check the table and the levels
+rather than a fit. The bench therefore also prints the model's distance from the other start of
+the wake bench, the release from the power-down operating point.
 
-The first-order settling is linear, so the model has no slewing, glitch or slow tail (design note
+The fitted parameters and the model's figures at each corner are listed below, from model bench
+runs on commit a13ac04 (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
+
+| Corner       | tau (ns) | damping | delay (ns) | pd_v (V) | LSB (mV) | fit rms (LSB) | sfdr_dbc | match_lsb | pod release after wake (LSB) |
+|--------------|----------|---------|------------|----------|----------|---------------|----------|-----------|------------------------------|
+| tt           | 14.00    | 0.833   | 0.00       | -0.0226  | 1.945    | 2.66          | 66.66    | 0.191     | 0.10                         |
+| ss_cold      | 14.72    | 0.920   | 0.00       | 0.0365   | 1.928    | 2.51          | 66.77    |           | 0.33                         |
+| ss_cold_rlow | 12.97    | 0.875   | 0.00       | 0.0408   | 1.925    | 2.41          | 66.49    |           | 0.29                         |
+| ss_hot_rlow  | 14.19    | 0.832   | 0.43       | 0.0362   | 1.908    | 2.52          | 66.65    |           | 0.11                         |
+| ff_hot       | 13.19    | 0.754   | 0.06       | 0.0001   | 1.970    | 2.80          | 66.55    |           | 0.09                         |
+
+wake_dead is 0 at every corner, because the output leaves its power-down level within 5 ns of the
+release, and wake_track_lsb and wake_after_lsb print 0.000. The last column is the model's
+distance from the wake bench's release from the power-down operating point, from the wake time
+on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 19.97, 8.74, 1.49 and 0.87 LSB,
+against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9, whose
+match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
+
+The residue at 150 ns has both signs. Steps down to code 0 (128 to 0, 55 to 0) are 0.6 to 0.9 LSB
+above the model, and steps from high codes down to mid codes (247 to 85, 200 to 55) are 0.6 LSB
+below it, so no single linear response holds both within 0.5 LSB. Within the first 50 ns the
+transistors slew, and the major-carry steps between 127 and 128 glitch by up to 19 LSB, which a
+linear model does not hold. The release from the power-down operating point rings differently from
+the one the shape was taken from, and differs from the model by up to 152 LSB at tt before the
+wake time.
+
+The model's settling is linear, so it has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
 corners and sweeps the SFDR over tone and amplitude into doc/sfdr_sweep.md, where every point is
 kept, including any below 44 dBc. In its run on commit 4c3cd8a all 140 points (four tones from 50

@@ -521,3 +521,27 @@ runs 71 times at about 50 to 55 CPU seconds, against about 12 s for the sweep wi
 The driver fault now reruns the model bench at all five corners, because it is caught by sfdr
 rather than by model_match at tt. On a two-core machine the run would take about 85 to 90 minutes,
 inside CI's 120 but far from the 30 it aims at. The CPU time stays open in signoff/pending.
+
+## 29. Model settling fitted over twelve steps
+
+The model's single time constant came from the full-scale rise alone, and its release from a dead
+time that put the midscale wake-up at the measured wake time (design review R41). Both are now
+fitted from waveforms. On the settle bench's output at tt (0.5 ns step ceiling), a dead time and
+one time constant fitted by least squares over the twelve steps gave 8.2 ns and 16.8 ns, 3.27 LSB
+rms, and left the steps up to 3.6 LSB from the transistors 100 ns after their edges and 1.17 LSB
+150 ns after them. The transistor steps overshoot in both directions, so a second-order response
+was fitted instead. It gave no dead time, a 13.8 ns tau and a damping of 0.848, 2.61 LSB rms, 1.54
+LSB at 100 ns and 1.23 LSB at 150 ns. Separate fits for rising and falling steps left the falls
+at 1.22 LSB at 150 ns, because the steps down to code 0 carry a late tail that the steps to 85 do
+not have, so one response is kept for both directions.
+
+The settle bench as it stands costs 130 CPU seconds at tt, against 36.3 s for the full-scale step
+that the model bench ran before. The model bench therefore runs benches/model_step.sp, which plays
+the settle bench's codes with a larger step ceiling. With a 2 ns ceiling it took 51.6 s and gave a
+13.88 ns tau and a damping of 0.844, and with a 5 ns ceiling 34.2 s and 14.00 ns and 0.833, which
+is kept. These were single runs of each deck at tt on the netlist of commit 6634cc9.
+
+The model bench at tt took 427 CPU seconds in its decks before the change (dc 51.0, step 36.3,
+wake 84.0 and tx 255.9 s) and 430 s after it (dc 55.2, step 34.6, wake 84.9 and tx 254.9 s), with
+the bench limited to two ngspice runs at once. The dc deck is the same in both, so its 4 s of
+difference is the machine's load.
