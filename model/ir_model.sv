@@ -94,9 +94,9 @@ module ir_model (
         return target + second_order((v0 - target) * g, 0.0, t - t0 - (shape_points - 1) * wake_step_ns);
     endfunction
 
-    // slope in V/ns, from the last 10 ps
+    // slope in V/ns, a central difference over 10 ps either side
     function automatic real slope_at(input realtime t);
-        return (value_at(t) - value_at(t - 0.01)) / 0.01;
+        return (value_at(t + 0.01) - value_at(t - 0.01)) / 0.02;
     endfunction
 
     // parameter file
@@ -170,6 +170,7 @@ module ir_model (
     // operating point.
     task automatic update();
         realtime now;
+        real     present;
 
         now = $realtime;
         if (code !== code_last) begin
@@ -189,17 +190,19 @@ module ir_model (
             if (!$isunknown(applied))
                 target = level[applied];
         end else if (pd === 1'b1 && pd_last !== 1'b1) begin
-            slope0 = slope_at(now);
-            v0     = value_at(now);
-            t0     = now;
-            waking = 0;
-            target = pd_v;
+            present = value_at(now);
+            slope0  = slope_at(now);
+            v0      = present;
+            t0      = now;
+            waking  = 0;
+            target  = pd_v;
         end else if (pd === 1'b0 && applied !== applied_last && !$isunknown(applied)) begin
-            slope0 = (now > awake_at) ? slope_at(now) : 0.0;
-            v0     = value_at(now);
-            t0     = (now > awake_at) ? now : awake_at;
-            waking = 0;
-            target = level[applied];
+            present = value_at(now);
+            slope0  = (now > awake_at) ? slope_at(now) : 0.0;
+            v0      = present;
+            t0      = (now > awake_at) ? now : awake_at;
+            waking  = 0;
+            target  = level[applied];
         end
         pd_last      = pd;
         applied_last = applied;

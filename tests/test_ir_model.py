@@ -4,6 +4,7 @@
 import math
 import pathlib
 import subprocess
+import sys
 
 import pytest
 
@@ -104,3 +105,30 @@ def test_missing_or_garbled_file_stops_the_run(image, tmp_path, text):
 def test_missing_file_stops_the_run(image, tmp_path):
     out, words = run(image, f"+ir_model={tmp_path / 'none.txt'}")
     assert "FATAL" in out and "one_tau" not in words
+
+
+# ---------------------------------------------------------------- overlapping steps
+def test_steps_closer_than_the_settling_add_up_as_in_a_linear_circuit(tmp_path):
+    # Each segment starts from the output's value and slope, so the model must equal the sum of
+    # one delayed second-order response for every code edge.
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model_figures
+
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ROOT / "model/ir_model.sv"),
+                    str(ROOT / "benches/ir_model_tb.sv")], check=True)
+    path = tmp_path / "p.txt"
+    path.write_text(parameters())
+    codes = [0, 255, 40, 200, 200, 90]
+    (tmp_path / "codes.txt").write_text("\n".join(map(str, codes)) + "\n")
+    out, words = run(image, f"+ir_model={path}", f"+codes={tmp_path / 'codes.txt'}",
+                     f"+samples={tmp_path / 's.txt'}", "+first_ns=100", "+period_ns=30", "+sample_ns=17")
+    samples = model_figures.read_indexed(tmp_path / "s.txt", len(codes))
+
+    level = [0.3 + 0.002 * c for c in codes]
+    for k, sample in enumerate(samples):
+        expected = level[0]
+        for j in range(1, k + 1):
+            after = (k - j) * 30e-9 + 17e-9
+            expected += model_figures.second_order([after], 0.0, level[j] - level[j - 1], 4e-9, 25e-9, 0.5)[0]
+        assert sample == pytest.approx(expected, abs=2e-6), f"update {k}"
