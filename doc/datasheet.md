@@ -225,7 +225,7 @@ rather than a fit. The bench therefore also prints the model's distance from the
 the wake bench, the release from the power-down operating point.
 
 The fitted parameters and the model's figures at each corner are listed below, from model bench
-runs on commit a13ac04 (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
+runs on commit 8faf0eb (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
 
 | Corner       | tau (ns) | damping | delay (ns) | pd_v (V) | LSB (mV) | fit rms (LSB) | sfdr_dbc | match_lsb | pod release after wake (LSB) |
 |--------------|----------|---------|------------|----------|----------|---------------|----------|-----------|------------------------------|

@@ -537,11 +537,25 @@ not have, so one response is kept for both directions.
 
 The settle bench as it stands costs 130 CPU seconds at tt, against 36.3 s for the full-scale step
 that the model bench ran before. The model bench therefore runs benches/model_step.sp, which plays
-the settle bench's codes with a larger step ceiling. With a 2 ns ceiling it took 51.6 s and gave a
-13.88 ns tau and a damping of 0.844, and with a 5 ns ceiling 34.2 s and 14.00 ns and 0.833, which
-is kept. These were single runs of each deck at tt on the netlist of commit 6634cc9.
+the settle bench's codes with a larger step ceiling. At tt a 2 ns ceiling took 51.6 s and gave a
+13.88 ns tau and a damping of 0.844, and a 5 ns ceiling 34.2 s and 14.00 ns and 0.833, which is
+kept. Ceilings of 8 and 10 ns took 37.9 and 31.7 s and moved tau by another 1 %, so above 5 ns the
+cost is set by the circuit's own time steps. Run side by side under the same load, the full-scale
+step and the twelve steps took 34.9 and 37.5 s at tt and 34.9 and 34.0 s at ss_cold_rlow. The
+spread between runs of one deck is about 3 s, so the two decks cost about the same.
 
-The model bench at tt took 427 CPU seconds in its decks before the change (dc 51.0, step 36.3,
-wake 84.0 and tx 255.9 s) and 430 s after it (dc 55.2, step 34.6, wake 84.9 and tx 254.9 s), with
-the bench limited to two ngspice runs at once. The dc deck is the same in both, so its 4 s of
-difference is the machine's load.
+The model bench's decks took the CPU seconds below. The earlier column is the full-scale step
+deck's run beside another deck (at tt, within the earlier bench on commit 6634cc9), with the dc
+and wake decks as in the later column, because they did not change. The later column is the
+bench on commit 8faf0eb, which runs at most two decks at once and starts the longest first.
+
+| Corner       | dc   | wake | step, earlier | step, later | tx    | total, earlier | total, later |
+|--------------|------|------|---------------|-------------|-------|----------------|--------------|
+| tt           | 54.1 | 72.2 | 36.3          | 37.8        | 255.1 | 417.7          | 419.2        |
+| ss_cold      | 50.8 | 77.0 | 35.6          | 37.6        |       | 163.4          | 165.4        |
+| ss_cold_rlow | 59.6 | 84.9 | 33.6          | 39.2        |       | 178.1          | 183.7        |
+| ss_hot_rlow  | 73.1 | 84.5 | 37.9          | 38.5        |       | 195.5          | 196.0        |
+| ff_hot       | 59.9 | 83.0 | 34.2          | 38.6        |       | 177.1          | 181.5        |
+
+At tt the whole bench took 426 s of user time and 4 min 26 s on the clock, against about 5 min
+15 s with the decks started in their earlier order.
