@@ -542,3 +542,41 @@ on commit cae0edf.
 Neither start bounds the other, so the row is held to the worse, 0.834 us at ss_hot_rlow. At tt
 the lines stand 2.36 mV apart 0.5 us after the short power-down's release and 2.76 mV apart from
 the power-down operating point, and within 0.08 mV of each other from 1 us on.
+
+## 30. Model settling fitted over twelve steps
+
+The model's single time constant came from the full-scale rise alone, and its release from a dead
+time that put the midscale wake-up at the measured wake time (design review R41). Both are now
+fitted from waveforms. On the settle bench's output at tt (0.5 ns step ceiling), a dead time and
+one time constant fitted by least squares over the twelve steps gave 8.2 ns and 16.8 ns, 3.27 LSB
+rms, and left the steps up to 3.6 LSB from the transistors 100 ns after their edges and 1.17 LSB
+150 ns after them. The transistor steps overshoot in both directions, so a second-order response
+was fitted instead. It gave no dead time, a 13.8 ns tau and a damping of 0.848, 2.61 LSB rms, 1.54
+LSB at 100 ns and 1.23 LSB at 150 ns. Separate fits for rising and falling steps left the falls
+at 1.22 LSB at 150 ns, because the steps down to code 0 carry a late tail that the steps to 85 do
+not have, so one response is kept for both directions.
+
+The settle bench as it stands costs 130 CPU seconds at tt, against 36.3 s for the full-scale step
+that the model bench ran before. The model bench therefore runs benches/model_step.sp, which plays
+the settle bench's codes with a larger step ceiling. At tt a 2 ns ceiling took 51.6 s and gave a
+13.88 ns tau and a damping of 0.844, and a 5 ns ceiling 34.2 s and 14.00 ns and 0.833, which is
+kept. Ceilings of 8 and 10 ns took 37.9 and 31.7 s and moved tau by another 1 %, so above 5 ns the
+cost is set by the circuit's own time steps. Run side by side under the same load, the full-scale
+step and the twelve steps took 34.9 and 37.5 s at tt and 34.9 and 34.0 s at ss_cold_rlow. The
+spread between runs of one deck is about 3 s, so the two decks cost about the same.
+
+The model bench's decks took the CPU seconds below. The earlier column is the full-scale step
+deck's run beside another deck (at tt, within the earlier bench on commit 6634cc9), with the dc
+and wake decks as in the later column, because they did not change. The later column is the
+bench on commit 8faf0eb, which runs at most two decks at once and starts the longest first.
+
+| Corner       | dc   | wake | step, earlier | step, later | tx    | total, earlier | total, later |
+|--------------|------|------|---------------|-------------|-------|----------------|--------------|
+| tt           | 54.1 | 72.2 | 36.3          | 37.8        | 255.1 | 417.7          | 419.2        |
+| ss_cold      | 50.8 | 77.0 | 35.6          | 37.6        |       | 163.4          | 165.4        |
+| ss_cold_rlow | 59.6 | 84.9 | 33.6          | 39.2        |       | 178.1          | 183.7        |
+| ss_hot_rlow  | 73.1 | 84.5 | 37.9          | 38.5        |       | 195.5          | 196.0        |
+| ff_hot       | 59.9 | 83.0 | 34.2          | 38.6        |       | 177.1          | 181.5        |
+
+At tt the whole bench took 426 s of user time and 4 min 26 s on the clock, against about 5 min
+15 s with the decks started in their earlier order.
