@@ -1,46 +1,90 @@
 *------------------------------------------------------------------------------
 * ir_dump.spice   dump-line buffer and feed-forward bank
 *------------------------------------------------------------------------------
-.subckt ir_dump sum dsense dump iref
+.subckt ir_dump sum dsense dump trim tsense iref
 + sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
-* dsense is the OTA's sense input, tied to dump at the top level; the loop
-* bench opens the loop there. iref is the bank reference, an eighth of the
-* V-I converter's current, drawn out of the diode here.
++ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vg vdd vss
+* dsense is the fast amplifier's line input and tsense its trim input; the
+* top level ties them to dump and trim, and the loop bench opens them. iref is
+* the bank reference, an eighth of the V-I converter's current.
 
-* OTA tail, 20 uA
-XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
+*------------------------------------------------------------------------------
+* fast amplifier and sink
+*------------------------------------------------------------------------------
+* tails
+XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=3
+XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=2.4u l=2u
 
-* input pair
-* 2000 um2 a side for offset. The n-well is tied to the common source, so
-* sum sees only part of the gate capacitance.
-XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
-XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+* line pair
+XMA1  df    dsense ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
+XMA2  y     sum    ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
+
+* trim pair
+XMB1  df    m      tb    tb    sg13_lv_pmos  w=10u  l=2u
+XMB2  y     tsense tb    tb    sg13_lv_pmos  w=10u  l=2u
 
 * mirror load
-* Long for offset, and square for a diode voltage near 0.39 V, which leaves
-* the pair about 0.2 V at ff_hot. A longer mirror puts its pole under the
-* loop's crossover.
-XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
-XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+XMF1  df    df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
+XMF2  y     df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
 
-* output stage
-* The sink works against a 140 uA PMOS source. With the bank it carries the
-* same current at every code, so the OTA output sits near one voltage, which
-* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so every
-* mV between them is about 0.01 mV of line offset. Eighteen 8u/8u units put
-* the sink's gate within 10 mV of the mirror's at every corner with 1.08 mS
-* at ff, 85 C; units of the mirror's own size load o too heavily.
-XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
-XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
+* sink and source, 80 uA
+XMN   dump  y      vss   vss   sg13_lv_nmos  w=240u   l=3u   ng=12
+XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
-* The bank leaves only a small residual step, so the loop crosses over near
-* 1.8 MHz.
-XCC  o    cz     cap_cmim   w=110u l=110u
-XRZ  cz   dump   vss  rppd  w=1u   l=14u
+XCF   y     cf     cap_cmim  w=52u  l=52u
+XRF   cf    dump   vss   rppd  w=1u   l=24u
+
+*------------------------------------------------------------------------------
+* precise OTA
+*------------------------------------------------------------------------------
+* tail
+XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+
+* gate resistors and their bypass
+XRI1  sum    gs    vss   rppd  w=0.5u  l=29u
+XRI2  dsense gd    vss   rppd  w=0.5u  l=29u
+XSI1  sum    hold  gs    vss   sg13_lv_nmos  w=2u  l=0.13u
+XSI2  dsense hold  gd    vss   sg13_lv_nmos  w=2u  l=0.13u
+
+* input pair
+XM1   m     gs     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
+XM2   trim  gd     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
+
+* mirror load
+XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+XM4   trim  m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+
+* trim integrator
+XCO   trim  vss    cap_cmim  w=116u l=116u
+
+* leakage dummy
+XMD   vss   trim   vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
+
+*------------------------------------------------------------------------------
+* trim hold
+*------------------------------------------------------------------------------
+* switch
+XMS   trim  hold   m     vss   sg13_lv_nmos  w=1u   l=0.5u
+
+* power-down inverse of vg
+XPV   pdn   vg     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
+XNV   pdn   vg     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
+
+* timing capacitor, its source and reset
+XMH   th    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=20u
+XCH   th    vss    cap_cmim  w=65u   l=65u
+XMR   th    pdn    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
+
+* switch gate
+XPH1  h1    th     vdd   vdd   sg13_lv_pmos  w=0.5u l=2u
+XNH1  h1    th     vss   vss   sg13_lv_nmos  w=0.5u l=2u
+XPH2  h2    h1     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
+XNH2  h2    h1     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
+XPH3  hold  h2     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
+XNH3  hold  h2     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 *------------------------------------------------------------------------------
 * feed-forward bank
