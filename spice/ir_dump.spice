@@ -43,11 +43,22 @@ XRF   cf    dump   vss   rppd  w=1u   l=24u
 * tail
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
 
-* gate resistors and their bypass
-XRI1  sum    gs    vss   rppd  w=0.5u  l=29u
-XRI2  dsense gd    vss   rppd  w=0.5u  l=29u
-XSI1  sum    hold  gs    vss   sg13_lv_nmos  w=2u  l=0.13u
-XSI2  dsense hold  gd    vss   sg13_lv_nmos  w=2u  l=0.13u
+* gate resistors
+* 12 kOhm against the pair's 35 pF keeps its gates off both lines at the I-V
+* and fast loops' crossovers and puts their pole near 0.3 MHz, about four
+* times the trim loop's crossover.
+XRI1  sx     gs    vss   rppd  w=0.5u  l=24u
+XRI2  dsense gd    vss   rppd  w=0.5u  l=24u
+
+* gate steering during the hold
+* While the tail climbs after release it drags the pair's gates with it, and
+* the 35 pF of each half then pulls up to 16 uA out of the line it sits on.
+* Into sum that moved the output by 100 mV for a microsecond, so during the
+* hold sum is cut off and both gates sit on the dump line, whose fast loop
+* absorbs the charge. The switches are small because their channel charge
+* reaches sum when the hold ends.
+XSS   sum    h2    sx    vss   sg13_lv_nmos  w=0.5u  l=0.13u
+XSG   gs     hold  dump  vss   sg13_lv_nmos  w=1u    l=0.13u
 
 * input pair
 XM1   m     gs     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
