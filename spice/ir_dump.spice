@@ -13,19 +13,29 @@
 *------------------------------------------------------------------------------
 * fast amplifier and sink
 *------------------------------------------------------------------------------
-* tails
+* tails, 30 uA and 6 uA
 XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=3
 XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=2.4u l=2u
 
 * line pair
+* 160 um2 a side in weak inversion. The wake row leans on this pair and the
+* mirror below, since their offset is all the line sees during the hold.
 XMA1  df    dsense ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
 XMA2  y     sum    ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
 
 * trim pair
+* About a fifth of the line pair's transconductance, so the trim's range on
+* the line is a few mV. The precise OTA's gain is only about 200, and at a
+* tenth the fast path's offset reached the line divided by about 20, too
+* little for the cell's 0.05 mV.
 XMB1  df    m      tb    tb    sg13_lv_pmos  w=10u  l=2u
 XMB2  y     tsense tb    tb    sg13_lv_pmos  w=10u  l=2u
 
 * mirror load
+* The sink's own unit and current density (18 uA on 50u against 80 uA on
+* 240u), so y rests at the sink's gate voltage. The length is for offset and
+* is bound by the sink's gate load on y: 4u left the dump loop short of
+* margin at ff_hot.
 XMF1  df    df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
 XMF2  y     df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
 
@@ -34,13 +44,16 @@ XMN   dump  y      vss   vss   sg13_lv_nmos  w=240u   l=3u   ng=12
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
+* 4 pF with 6 kOhm gives 62 degrees at ff_hot, code 0, near 7 MHz.
 XCF   y     cf     cap_cmim  w=52u  l=52u
 XRF   cf    dump   vss   rppd  w=1u   l=24u
 
 *------------------------------------------------------------------------------
 * precise OTA
 *------------------------------------------------------------------------------
-* tail
+* tail, 20 uA
+* More current would shorten the wake, but at ff_hot the mirror's diode then
+* rises to 0.56 V and leaves the pair in triode.
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
 
 * gate resistors
@@ -61,6 +74,8 @@ XSS   sum    h2    sx    vss   sg13_lv_nmos  w=0.5u  l=0.13u
 XSG   gs     hold  dump  vss   sg13_lv_nmos  w=1u    l=0.13u
 
 * input pair
+* 8000 um2 a side. l=8u rather than 4u keeps 0.12 V across the pair at
+* ff_hot, where the mirror's diode sits at 0.48 V.
 XM1   m     gs     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
 XM2   trim  gd     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
 
@@ -69,15 +84,21 @@ XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
 XM4   trim  m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
 
 * trim integrator
+* With the leakage dummy it holds 57 pF, near the mirror node's 74 pF, so the
+* mirror's doublet seen at o less m nearly cancels; the trim loop crosses over
+* at 60 to 80 kHz.
 XCO   trim  vss    cap_cmim  w=116u l=116u
 
 * leakage dummy
+* Matches the mirror's gate tunnelling on m, as in the built OTA.
 XMD   vss   trim   vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
 
 *------------------------------------------------------------------------------
 * trim hold
 *------------------------------------------------------------------------------
 * switch
+* Closed in power-down and through the hold, so o starts at m and the line
+* holds the fast path's own offset while the precise path wakes.
 XMS   trim  hold   m     vss   sg13_lv_nmos  w=1u   l=0.5u
 
 * power-down inverse of vg
@@ -85,11 +106,14 @@ XPV   pdn   vg     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
 XNV   pdn   vg     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
 
 * timing capacitor, its source and reset
+* About 0.25 uA into 6.3 pF trips near half the supply 10 to 12 us after
+* release, after the precise path has settled at its slowest corner.
 XMH   th    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=20u
 XCH   th    vss    cap_cmim  w=65u   l=65u
 XMR   th    pdn    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
 
 * switch gate
+* The first inverter is long, to limit its crowbar current on the slow ramp.
 XPH1  h1    th     vdd   vdd   sg13_lv_pmos  w=0.5u l=2u
 XNH1  h1    th     vss   vss   sg13_lv_nmos  w=0.5u l=2u
 XPH2  h2    h1     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
