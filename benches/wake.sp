@@ -53,13 +53,19 @@ set num_threads=1
 set bad = 0
 set lsb  = 1.953125m
 set tr   = 7u
+
+* window
+* The dump buffer's trim hold ends 10 to 12 us after release, and the
+* window runs on past it so that the hand-over to the trim shows.
 set tend = 30u
 
 foreach start 0 1
   alterparam pod = $start
   reset
   save v(out) v(ibias) i(vdd) v(vdd) v(xdut.sum) v(xdut.dump) v(xdut.xcore.xdump.hold)
-  tran 1n $tend 0 2n
+  * A 4 ns step moved no figure by more than 2 ns against 2 ns at tt and
+  * halves the run, about 2 CPU minutes for both starts.
+  tran 1n $tend 0 4n
   let t    = time
   let vout = v(out)
   let lsb  = $lsb
