@@ -91,7 +91,7 @@ foreach code 0 128 255
 
       * least low-frequency gain
       * The trim loop's DC gain is the precise OTA's times the trim ratio,
-      * about 11 dB at ff_hot, so it is held to 6 dB.
+      * only about 13 dB at ff_hot, so it is held to 6 dB.
       let gfloor = 20
       if $loop eq 3
         let gfloor = 6

@@ -28,11 +28,11 @@ The sizes and their reasons are listed below.
 
 | Part | Size | Reason |
 |------|------|--------|
-| fast line pair | 20u/2u, m=4 a side, 30 uA tail | weak inversion for gm, 160 um2 for offset; more area loads the dump line |
-| fast mirror and sink | 50u/3u (two fingers) at 18 uA, sink 240u/3u at 80 uA | sink's unit and density; l=3u is the longest that keeps the dump loop near 60 degrees at ff_hot |
+| fast line pair | 20u/2u, m=4 a side, 30 uA tail | weak inversion for gm and 160 um2 for offset, since more area loads the dump line |
+| fast mirror and sink | 50u/3u (two fingers) at 18 uA, sink 240u/3u at 80 uA | the sink's unit and density, and l=3u is the longest that keeps the dump loop near 60 degrees at ff_hot |
 | trim pair | 10u/2u, 6 uA tail | about a fifth of the line pair's gm (see below) |
 | compensation | 4.0 pF (52u x 52u) and 6.2 kOhm | 62 degrees at ff_hot, code 0 |
-| precise pair | 5u/8u, m=200 a side, 20 uA tail | 8000 um2; l=8u keeps 0.12 V across the pair at ff_hot, where m sits at 0.48 V |
+| precise pair | 5u/8u, m=200 a side, 20 uA tail | 8000 um2, with l=8u to keep 0.12 V across the pair at ff_hot, where m sits at 0.48 V |
 | precise mirror | 48u/96u | as form B, for offset |
 | gate resistors | 12.5 kOhm (0.5u x 24u) | keeps the 35 pF gates off the lines at the fast and I-V crossovers |
 | one-shot | 1u/20u pMOS on pb, 6.3 pF, first inverter 0.5u/2u | 9.9 to 11.7 us of hold |
@@ -41,9 +41,9 @@ The trim ratio is a fifth rather than the suggested tenth. The precise OTA's gai
 at tt (its pair and its mirror each give about 0.5 to 0.7 uS of output conductance), so at a tenth
 the fast path's offset reached the line divided by about 20. With a fast path near 1 mV sigma the
 cell then measured 0.062 to 0.067 mV sigma in the trials. At a fifth it is divided by 32, and the
-cell measures 0.0498 mV with the precise path's own part near 0.042 mV. At ff_hot the precise gain falls to about 20 and the
-trim loop's DC gain to about 11 dB, so the loops bench holds the trim loop to 6 dB of low-frequency
-gain where the other loops keep 20 dB.
+cell measures 0.0498 mV with the precise path's own part near 0.042 mV. At ff_hot the precise gain
+falls to about 20 at the operating point, which leaves the trim loop near 13 dB of DC gain, so the
+loops bench asks 6 dB of low-frequency gain of the trim loop where the other loops keep 20 dB.
 
 A tail of 30 uA was tried for a shorter wake. At ff_hot the 48u/96u mirror's diode then rises to
 0.56 V and the pair is left in triode (0.02 V across it), so the tail stays at 20 uA. The first pair
@@ -64,8 +64,10 @@ named) are set out below.
 | 3u                     | 0.75 to 0.83 mV, 0.0 to 0.2 mV   | 39.0 deg (2.4 pF), 62.1 deg (4.0 pF) |
 | 4u                     | 0.61 mV, 0.31 mV                 | not run |
 
-The 0.3 mV aimed for needs a mirror near 8u long, and the sink at the same density then puts about
-ten times form B's gate capacitance on y, which moves the loop's second pole below its crossover.
+By the trend the 0.3 mV aimed for needs a mirror near 8u long. The sink at the same density grows
+with the square of the length (720 um2 of gate on y at 3u against form B's 80 um2, about 5000 um2 at
+8u), and the loop's second pole falls with it, so at 3u the compensation already had to grow from
+1.1 pF to 4 pF.
 V1 therefore stops at 3u, with 0.83 mV sigma over 30 samples at tt (10 of 30 samples beyond
 0.71 mV). Its nominal offset over the corners is -0.40 mV (ff_hot) to +0.19 mV (ss_cold), so it misses the
 0.2 mV aim at ff_hot. The mirror's width moves every corner together (46u gave -0.85 to -0.03 mV,
@@ -106,7 +108,8 @@ From the short start the budget holds: the output is inside 0.5 LSB from 0.74 to
 there through the hand-over at the hold's release. In a run with the cell's nodes saved (tt, short
 start) m was within 1 mV of its rest 5.3 us after release, and from power-down at ss_hot_rlow it was
 still 62 mV short 3.9 us after release, in line with the 3.6 us slew and 1.4 us approach of the
-budget. The hold releases 1.0 to 2.5 us after that.
+budget, which then puts it within 1 mV near 9.7 us. The hold releases at 11.65 us there and 5.4 us
+after m has settled at tt.
 
 From the power-down operating point the budget missed a term that it did not list: the precise
 tail's climb drags the pair's gates, and their 35 pF a side then draws current out of the line
@@ -119,8 +122,9 @@ wake from power-down is 1.22 to 1.47 us. It misses the 1.2 us aim of this compar
 ## 5. Results
 
 Every figure below is from `signoff sim signoff/intra_rung.toml BENCH --corner C` (and the named
-configurations) on commit 7a55c0e, whose circuit is that of the final commit; the later commit
-changes only comments. The wake over 8 samples is from 29d8e99.
+configurations) on commit 7a55c0e, whose circuit is that of the final commit. The later commits
+change only the cell's comments, the wake bench's step and these notes. The wake over 8 samples is
+from 29d8e99.
 
 The figures at each corner are set out below. A dash marks a run that was not made.
 
@@ -134,8 +138,8 @@ The figures at each corner are set out below. A dash marks a run that was not ma
 | dump loop crossover, MHz | 8.9 to 13.4 | 12.5 to 21.3 | 10.6 to 16.1 | 5.2 to 7.2 | 6.7 to 8.8 | |
 | trim_pm_deg | 70.5 | 66.5 | 68.1 | 75.5 | 93.8 | at least 60 |
 | trim loop crossover, kHz | 77 | 77 | 78 | 53 | 60 | |
-| wake_short_us | 0.77 | 0.44 | 0.42 | 0.77 | 0.74 | 1.2 (comparison) |
-| wake_pod_us | 1.47 | 1.65 | 1.51 | 1.44 | 1.22 | 1.2 (comparison), 1.5 (row) |
+| wake_short_us | 0.77 | 0.44 | 0.42 | 0.77 | 0.74 | at most 1.2 |
+| wake_pod_us | 1.47 | 1.65 | 1.51 | 1.44 | 1.22 | at most 1.2 (row 1.5) |
 | hold_short_us, hold_pod_us | 10.75 | 12.18 | 12.18 | 11.65 | 9.93 | beyond the precise path |
 | line_mv (dc) | 0.003 | 0.009 | 0.009 | 0.008 | 0.100 | at most 0.2 |
 | cell offset, nominal, mV | 0.001 | 0.009 | 0.009 | 0.007 | -0.102 | |
@@ -176,8 +180,8 @@ starts. The wake figures in the table above were run with the 2 ns step.
   mirror brought it to 62 degrees.
 - The first trim pair (4u/4u at 3 uA) left its tail device in triode, so the trim ratio was small and
   the cell's offset 0.095 mV sigma. A 10u/2u pair fixed it.
-- The precise pair at 10u/4u sat in triode at ff_hot (m at 0.48 V, 0.06 V across the pair); the trim
-  loop's DC gain was -5 dB there and the loops bench found no crossing. A 5u/8u pair keeps 0.12 V.
+- The precise pair at 10u/4u sat in triode at ff_hot (m at 0.48 V, 0.06 V across the pair). The
+  trim loop's DC gain was -5 dB there and the loops bench found no crossing. A 5u/8u pair keeps 0.12 V.
   A 2.5u/16u pair kept more headroom but doubled the precise path's own offset (0.10 mV).
 - Without resistors in front of the precise gates the I-V loop kept 46.8 degrees at code 0 with the
   test bus closed (ff_hot), so the resistors stay.
@@ -188,7 +192,7 @@ starts. The wake figures in the table above were run with the 2 ns step.
   resistor and moved the output by 100 mV for about 1 us (wake 2.35 us at tt, 1.88 us at
   ss_hot_rlow). During the hold sum is now cut off and both gates sit on the dump line (1.47 and
   1.44 us). The cold corners still take 1.51 to 1.65 us from that start, with the lines 1.0 to
-  1.4 mV apart at 1 and 1.5 us; the cause there was not found in the time.
+  1.4 mV apart at 1 and 1.5 us. The cause there was not found in the time.
 - One `signoff sim ... wake --samples 8` without `--corner` started every corner and sample at once,
   eight ngspice processes beside two of mine, for about a minute and a half before it was stopped by
   process id and rerun with `--corner tt -j 1`. The early 30-sample dump_offset runs were made
