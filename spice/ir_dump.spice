@@ -98,8 +98,10 @@ XMD   vss   trim   vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
 *------------------------------------------------------------------------------
 * switch
 * Closed in power-down and through the hold, so o starts at m and the line
-* holds the fast path's own offset while the precise path wakes.
-XMS   trim  hold   m     vss   sg13_lv_nmos  w=1u   l=0.5u
+* holds the fast path's own offset while the precise path wakes. It is wide
+* because m and trim charge from the pair at different rates after release,
+* and a 1u/0.5u switch let them part by 10 mV, 2 mV on the line.
+XMS   trim  hold   m     vss   sg13_lv_nmos  w=8u   l=0.13u
 
 * power-down inverse of vg
 XPV   pdn   vg     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
