@@ -1,10 +1,10 @@
 ir_core loop gains by Tian's method
 *------------------------------------------------------------------------------
-* loops.sp   V-I, I-V and dump-line phase margins at codes 0, 128, 255
+* loops.sp   V-I, I-V, dump-line and trim phase margins at codes 0, 128, 255
 *------------------------------------------------------------------------------
 .include $ROOT/spice/ir_core.spice
 .param msb=0 lsbs=0 ten=0
-.param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0
+.param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0 atr=0 btr=0
 
 * supplies, references and solver
 .include $ROOT/benches/front.inc
@@ -23,9 +23,9 @@ R2    s6   c2  200
 R1    s6   c1  200
 R0    s6   c0  200
 
-* core, opened at the three sense inputs
+* core, opened at the four sense inputs
 Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus
-+     sr vif sum ivn dump dps vdd 0  ir_core_open
++     sr vif sum ivn dump dps trim tsn vdd 0  ir_core_open
 
 * probes
 Vpvi  sr   vif  dc 0  ac {avi}
@@ -34,6 +34,8 @@ Vpiv  sum  ivn  dc 0  ac {aiv}
 Ipiv  0    sum  dc 0  ac {biv}
 Vpdp  dump dps  dc 0  ac {adp}
 Ipdp  0    dump dc 0  ac {bdp}
+Vptr  trim tsn  dc 0  ac {atr}
+Iptr  0    trim dc 0  ac {btr}
 
 * loads
 Cout  out  0  2p
@@ -45,6 +47,7 @@ set num_threads=1
 set pm0 = 999
 set pm1 = 999
 set pm2 = 999
+set pm3 = 999
 set bad = 0
 
 foreach code 0 128 255
@@ -63,7 +66,7 @@ foreach code 0 128 255
       alterparam lsbs = 1
     end
 
-    foreach loop 0 1 2
+    foreach loop 0 1 2 3
       * names of the probe and its nodes
       if $loop eq 0
         set name = vi
@@ -80,12 +83,17 @@ foreach code 0 128 255
         set xn = dump
         set yn = dps
       end
+      if $loop eq 3
+        set name = tr
+        set xn = trim
+        set yn = tsn
+      end
 
       * voltage injection
       alterparam a$name = 1
       alterparam b$name = 0
       reset
-      ac dec 20 1k 1g
+      ac dec 20 10 1g
       let tv = -v($xn) / v($yn)
       set first = $curplot
 
@@ -93,7 +101,7 @@ foreach code 0 128 255
       alterparam a$name = 0
       alterparam b$name = 1
       reset
-      ac dec 20 1k 1g
+      ac dec 20 10 1g
       alterparam b$name = 0
       let ip = i(vp$name)
       let ti = (1 + ip) / ip
@@ -130,6 +138,11 @@ foreach code 0 128 255
             set pm2 = "$&pm"
           end
         end
+        if $loop eq 3
+          if pm lt $pm3
+            set pm3 = "$&pm"
+          end
+        end
       else
         echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing or phase"
         set bad = 1
@@ -143,6 +156,7 @@ if $bad eq 0
   echo "vi_pm_deg = $pm0"
   echo "iv_pm_deg = $pm1"
   echo "dump_pm_deg = $pm2"
+  echo "trim_pm_deg = $pm3"
 end
 .endc
 .end

@@ -53,13 +53,14 @@ set num_threads=1
 set bad = 0
 set lsb  = 1.953125m
 set tr   = 7u
-set tend = 11u
+set tend = 26u
+set tstep = 2n
 
 foreach start 0 1
   alterparam pod = $start
   reset
-  save v(out) v(ibias) i(vdd) v(xdut.sum) v(xdut.dump)
-  tran 1n $tend 0 2n
+  save v(out) v(ibias) i(vdd) v(xdut.sum) v(xdut.dump) v(xdut.xcore.xdump.hold)
+  tran 1n $tend 0 $tstep
   let t    = time
   let vout = v(out)
   let lsb  = $lsb
@@ -95,6 +96,25 @@ foreach start 0 1
   meas tran dl15 find dline at=8.5u
   echo "wake: start $start lines apart $&dl05 / $&dl10 / $&dl15 mV at 0.5 / 1 / 1.5 us"
 
+  * trim hold release, the switch gate's fall through vdd/2
+  let vhalf = maximum(v(xdut.xcore.xdump.hold)) / 2
+  let thold = -1
+  meas tran thold when v(xdut.xcore.xdump.hold)=$&vhalf fall=1 td=7u
+  let hold_us = (thold - tr) * 1e6
+  if thold lt tr
+    echo "wake_error: start $start, the trim hold never released"
+    set bad = 1
+  end
+  if thold gt tend - 3u
+    echo "wake_error: start $start, the trim hold released within 3 us of the window's end"
+    set bad = 1
+  end
+
+  * output after the hold, worst distance from midscale until the window ends
+  let selh = (t gt thold) * (t lt tend)
+  let post = maximum(selh * abs(vout - vmid)) / lsb
+  echo "wake: start $start hold released $&hold_us us, output within $&post LSB of midscale after it"
+
   * validity
   * The window must end settled, and power-down must have been real.
   let tail = (t gt tend - 0.2u) * (t lt tend)
@@ -114,7 +134,9 @@ foreach start 0 1
     set release_v = "$&rel_v"
     set pd_supply_ua = "$&idd_ua"
     set pd_ibias_v = "$&pin_pd"
+    set hold_short = "$&hold_us"
   else
+    set hold_pod = "$&hold_us"
     set wake_pod = "$&wake"
     set release_pod_v = "$&rel_v"
     set pd_pod_supply_ua = "$&idd_ua"
@@ -130,6 +152,8 @@ if $bad eq 0
   echo "wake_us = $&wake_us"
   echo "wake_short_us = $wake_short"
   echo "wake_pod_us = $wake_pod"
+  echo "hold_short_us = $hold_short"
+  echo "hold_pod_us = $hold_pod"
   echo "pd_supply_ua = $pd_supply_ua"
   echo "pd_pod_supply_ua = $pd_pod_supply_ua"
   echo "pd_ibias_v = $pd_ibias_v"

@@ -1,46 +1,119 @@
 *------------------------------------------------------------------------------
 * ir_dump.spice   dump-line buffer and feed-forward bank
 *------------------------------------------------------------------------------
-.subckt ir_dump sum dsense dump iref
+.subckt ir_dump sum dsense dump o osense iref
 + sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
-* dsense is the OTA's sense input, tied to dump at the top level; the loop
-* bench opens the loop there. iref is the bank reference, an eighth of the
-* V-I converter's current, drawn out of the diode here.
++ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vg vdd vss
+* dsense and osense are the line pair's and the trim pair's sense inputs,
+* tied to dump and o at the top level; the loop bench opens the loops there.
+* iref is the bank reference, an eighth of the V-I converter's current,
+* drawn out of the diode here.
 
-* OTA tail, 20 uA
-XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
+*------------------------------------------------------------------------------
+* fast amplifier
+*------------------------------------------------------------------------------
+* tails, 20 uA and 2 uA
+XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=0.8u l=2u
 
-* input pair
-* 2000 um2 a side for offset. The n-well is tied to the common source, so
-* sum sees only part of the gate capacitance.
-XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
-XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+* line pair
+XMA1  da    dsense ta    ta    sg13_lv_pmos  w=40u  l=2u   m=5
+XMA2  ya    sum    ta    ta    sg13_lv_pmos  w=40u  l=2u   m=5
+
+* cascodes
+XCA1  df    vss    da    da    sg13_lv_pmos  w=20u  l=0.5u
+XCA2  y     vss    ya    ya    sg13_lv_pmos  w=20u  l=0.5u
+
+* trim pair
+* About a tenth of the line pair's transconductance, so a millivolt between
+* o and m moves the line by a tenth of one.
+XMB1  da    m      tb    tb    sg13_lv_pmos  w=2u   l=2u
+XMB2  ya    osense tb    tb    sg13_lv_pmos  w=2u   l=2u
 
 * mirror load
-* Long for offset, and square for a diode voltage near 0.39 V, which leaves
-* the pair about 0.2 V at ff_hot. A longer mirror puts its pole under the
-* loop's crossover.
-XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
-XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+* Four units a side, long and weakly inverted for offset and headroom.
+XMF1  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF2  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF3  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF4  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF5  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF6  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF7  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 
-* output stage
-* The sink works against a 140 uA PMOS source. With the bank it carries the
-* same current at every code, so the OTA output sits near one voltage, which
-* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so every
-* mV between them is about 0.01 mV of line offset. Eighteen 8u/8u units put
-* the sink's gate within 10 mV of the mirror's at every corner with 1.08 mS
-* at ff, 85 C; units of the mirror's own size load o too heavily.
-XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
-XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
+*------------------------------------------------------------------------------
+* current-mode stage and sink
+*------------------------------------------------------------------------------
+* y drives one mirror unit, so at its 5 uA y rests on the mirror's diode
+* voltage at every corner whatever the sink's gate needs. The cascode from
+* the pair's tail holds that unit's drain near the mirror's own, which
+* takes out most of the corner spread.
+XMGC  g     ta     gx    vss   sg13_lv_nmos  w=8u   l=1u
+XMG   gx    y      vss   vss   sg13_lv_nmos  w=16u  l=12u
+
+* turn-round, 5.5 uA to 18 uA
+XMR1  g     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=2
+XMR2  k     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=14
+
+* sink diode and sink, 20 uA and 70 uA, of one 10u/1u unit
+XMK   k     k      vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
+XMN   dump  k      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
+XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
-* The bank leaves only a small residual step, so the loop crosses over near
-* 1.8 MHz.
-XCC  o    cz     cap_cmim   w=110u l=110u
-XRZ  cz   dump   vss  rppd  w=1u   l=14u
+XCF   y     cf     cap_cmim  w=100u l=100u
+XRF   cf    dump   vss   rppd  w=1u   l=10u
+
+*------------------------------------------------------------------------------
+* precise OTA
+*------------------------------------------------------------------------------
+* tail, 20 uA
+XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+
+* input pair
+* 8000 um2 a side for offset, gates straight on the lines.
+XM1   m     sum    tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
+XM2   o     dsense tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
+
+* mirror load
+XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+XM4   o     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+
+* trim integrator
+XCO   o     vss    cap_cmim  w=116u l=116u
+
+* leakage dummy
+* The mirror's gates take their tunnelling current from m. This gate on o,
+* 0.7 of one mirror device, draws a matching current at ff_hot.
+XMD   vss   o      vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
+
+*------------------------------------------------------------------------------
+* trim hold
+*------------------------------------------------------------------------------
+* The switch ties o to m in power-down and until the one-shot ends, so the
+* trim pair sees no difference while the precise path wakes and the line
+* holds the fast path's own offset.
+XSH   o     hold   m     vss   sg13_lv_nmos  w=4u   l=0.5u
+
+* reset from vg
+XIRP  vgb   vg     vdd   vdd   sg13_lv_pmos  w=0.5u l=0.5u
+XIRN  vgb   vg     vss   vss   sg13_lv_nmos  w=0.5u l=0.5u
+XMRS  ht    vgb    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
+
+* timing ramp
+XMHC  ht    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=16u
+XCH   ht    vss    cap_cmim  w=56u  l=56u
+
+* switch gate
+* The first inverter is long to limit its current on the slow ramp.
+XIAP  ha    ht     vdd   vdd   sg13_lv_pmos  w=0.5u l=4u
+XIAN  ha    ht     vss   vss   sg13_lv_nmos  w=0.5u l=4u
+XIBP  hb    ha     vdd   vdd   sg13_lv_pmos  w=0.5u l=0.5u
+XIBN  hb    ha     vss   vss   sg13_lv_nmos  w=0.5u l=0.5u
+XICP  hold  hb     vdd   vdd   sg13_lv_pmos  w=0.5u l=0.5u
+XICN  hold  hb     vss   vss   sg13_lv_nmos  w=0.5u l=0.5u
 
 *------------------------------------------------------------------------------
 * feed-forward bank
