@@ -54,7 +54,7 @@ set bad = 0
 set lsb  = 1.953125m
 set tr   = 7u
 set tend = 26u
-set tstep = 2n
+set tstep = 10n
 
 foreach start 0 1
   alterparam pod = $start

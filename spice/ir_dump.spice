@@ -14,9 +14,9 @@
 *------------------------------------------------------------------------------
 * fast amplifier
 *------------------------------------------------------------------------------
-* tails, 20 uA and 2 uA
+* tails, 20 uA and 4 uA
 XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
-XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=0.8u l=2u
+XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=1.6u l=2u
 
 * line pair
 XMA1  da    dsense ta    ta    sg13_lv_pmos  w=40u  l=2u   m=5
@@ -29,8 +29,8 @@ XCA2  y     vss    ya    ya    sg13_lv_pmos  w=20u  l=0.5u
 * trim pair
 * About a tenth of the line pair's transconductance, so a millivolt between
 * o and m moves the line by a tenth of one.
-XMB1  da    m      tb    tb    sg13_lv_pmos  w=2u   l=2u
-XMB2  ya    osense tb    tb    sg13_lv_pmos  w=2u   l=2u
+XMB1  da    m      tb    tb    sg13_lv_pmos  w=16u  l=4u
+XMB2  ya    osense tb    tb    sg13_lv_pmos  w=16u  l=4u
 
 * mirror load
 * Four units a side, long and weakly inverted for offset and headroom.
@@ -74,8 +74,8 @@ XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
 
 * input pair
 * 8000 um2 a side for offset, gates straight on the lines.
-XM1   m     sum    tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
-XM2   o     dsense tail  tail  sg13_lv_pmos  w=10u  l=4u   m=200
+XM1   m     sum    tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
+XM2   o     dsense tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
 
 * mirror load
 XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
@@ -104,7 +104,7 @@ XMRS  ht    vgb    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
 
 * timing ramp
 XMHC  ht    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=16u
-XCH   ht    vss    cap_cmim  w=56u  l=56u
+XCH   ht    vss    cap_cmim  w=60u  l=60u
 
 * switch gate
 * The first inverter is long to limit its current on the slow ramp.
