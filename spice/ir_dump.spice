@@ -27,13 +27,14 @@ XCA1  df    vss    da    da    sg13_lv_pmos  w=20u  l=0.5u
 XCA2  y     vss    ya    ya    sg13_lv_pmos  w=20u  l=0.5u
 
 * trim pair
-* About a tenth of the line pair's transconductance, so a millivolt between
-* o and m moves the line by a tenth of one.
+* About a seventh of the line pair's transconductance, so a millivolt between
+* o and m moves the line by 0.14 mV.
 XMB1  da    m      tb    tb    sg13_lv_pmos  w=16u  l=4u
 XMB2  ya    osense tb    tb    sg13_lv_pmos  w=16u  l=4u
 
 * mirror load
-* Four units a side, long and weakly inverted for offset and headroom.
+* Four units a side for offset. Moderate inversion keeps y near 0.3 V, where
+* the units still have output resistance at ff_hot.
 XMF1  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 XMF2  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 XMF3  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
@@ -46,23 +47,24 @@ XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 *------------------------------------------------------------------------------
 * current-mode stage and sink
 *------------------------------------------------------------------------------
-* y drives one mirror unit, so at its 5 uA y rests on the mirror's diode
-* voltage at every corner whatever the sink's gate needs. The cascode from
-* the pair's tail holds that unit's drain near the mirror's own, which
-* takes out most of the corner spread.
+* y drives one mirror unit at a unit's current, so y rests on the mirror's
+* diode voltage at every corner whatever the sink's gate needs. The cascode
+* from the pair's tail keeps that unit's drain off vdd.
 XMGC  g     ta     gx    vss   sg13_lv_nmos  w=8u   l=1u
 XMG   gx    y      vss   vss   sg13_lv_nmos  w=16u  l=12u
 
-* turn-round, 5.5 uA to 18 uA
+* turn-round, 2.8 uA to 20 uA
 XMR1  g     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=2
 XMR2  k     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=14
 
-* sink diode and sink, 20 uA and 70 uA, of one 10u/1u unit
+* sink diode and sink, 20 uA and 80 uA, of one 10u/1u unit
 XMK   k     k      vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
 XMN   dump  k      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
+* The precise pair's gates load the dump line by about 20 pF, which sets the
+* second pole, so the loop crosses over near 2 MHz.
 XCF   y     cf     cap_cmim  w=100u l=100u
 XRF   cf    dump   vss   rppd  w=1u   l=10u
 
@@ -73,7 +75,8 @@ XRF   cf    dump   vss   rppd  w=1u   l=10u
 XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
 
 * input pair
-* 8000 um2 a side for offset, gates straight on the lines.
+* 8000 um2 a side for offset, gates straight on the lines. Units of 5u/8u
+* raise the source-gate voltage so the pair keeps 0.11 V at ff_hot.
 XM1   m     sum    tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
 XM2   o     dsense tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
 
@@ -103,6 +106,8 @@ XIRN  vgb   vg     vss   vss   sg13_lv_nmos  w=0.5u l=0.5u
 XMRS  ht    vgb    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
 
 * timing ramp
+* About 0.35 uA from pb into 5.4 pF. The first inverter trips near 0.45 V,
+* about 7 us after release at tt, after the precise path is up.
 XMHC  ht    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=16u
 XCH   ht    vss    cap_cmim  w=60u  l=60u
 
