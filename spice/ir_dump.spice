@@ -57,6 +57,12 @@ XMG   gx    y      vss   vss   sg13_lv_nmos  w=16u  l=12u
 XMR1  g     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=2
 XMR2  k     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=14
 
+* power-down clamp
+* At ff_hot the unit on y and its cascode leak 50 nA in power-down, which
+* the turn-round copied seven times into the sink diode. The clamp shuts
+* the turn-round off while vg is low.
+XMRC  g     vg     vdd   vdd   sg13_lv_pmos  w=0.5u l=0.5u
+
 * sink diode and sink, 20 uA and 80 uA, of one 10u/1u unit
 XMK   k     k      vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
 XMN   dump  k      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
