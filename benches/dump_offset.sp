@@ -18,12 +18,6 @@ Iref  iref 0  5u
 * bank feeds all but the termination's LSB of it.
 Ild   dump 0  40u
 
-* trim hold
-* hold=1 holds ir_dump's one-shot in reset, which keeps the hold switch closed
-* and leaves the fast path's own offset on the line.
-.param hold=0
-Vvgd  vgd  0  {(1-hold)*vdd}
-
 * code
 Vhi   hi   0  {vdd}
 Vlo   lo   0  0
@@ -31,7 +25,7 @@ Xdump sum dump dump o o iref
 +     lo lo lo lo lo lo lo lo
 +     hi hi hi hi hi hi hi hi
 +     hi hi hi hi hi hi hi hi
-+     lo lo lo lo lo lo lo lo ibias pb vgd vdd 0  ir_dump
++     lo lo lo lo lo lo lo lo ibias pb vg vdd 0  ir_dump
 
 .control
 set num_threads=1

@@ -91,7 +91,7 @@ The mismatch runs at tt are listed below.
 
 The clamp is one more instance, so the samples of e5cb522 draw other values for the devices after it, and the two offset runs are two draws of the same active circuit. The wake bench on e5cb522 gave 1.544, 1.670 and 1.407 us at tt, ss_hot_rlow and ff_hot, within 7 ns of c66edb7, with the same hold releases.
 
-The fast path's offset was measured by a copy of the dump_offset bench (.param hold=1) that grounds ir_dump's vg pin alone, which holds the one-shot in reset and keeps the switch closed. On e5cb522 that method also closes the new clamp and stops the fast path, so the fast-path rows stay on c66edb7, whose active circuit is the same.
+The fast path's offset was measured by an uncommitted copy of the dump_offset bench that grounds ir_dump's vg pin alone, which holds the one-shot in reset and keeps the switch closed. On e5cb522 that method also closes the new clamp and stops the fast path, so the fast-path rows stay on c66edb7, whose active circuit is the same.
 
 ## 4. Not run
 
