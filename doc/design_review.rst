@@ -310,10 +310,93 @@ findings below were fixed or, where the fix failed, left open in signoff/pending
      - Setup and hold at both corners are printed, and the gated figures are the worse of the two.
      - flow
 
-5. Changes found in design
+5. Review of the rebuilt dump loops and the wake-up
+===================================================
+
+The landed design was read again with its two rebuilt dump loops, its CI run on a clean clone was
+repeated, and the wake bench was run on form B with the dump cell's nodes saved and on the built
+buffer from the power-down operating point. The findings below were fixed or, where the fix
+failed, left open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R35
+     - The wake bench released only after 5 us of power-down that followed an active interval.
+       From the power-down operating point the built buffer woke in 0.61 to 0.83 us against 0.57
+       to 0.72 us, so neither start bounds the other.
+     - medium
+     - The bench releases from both starts, judges both against the midscale level of the active
+       interval, and reports the worse (design note 29).
+     - wake at five corners
+   * - R36
+     - Form B woke in more than 4 us. Its precise OTA's mirror node, about 100 pF on a 5 uA
+       half-tail, climbed at 0.05 V/us after release, and the trim loop passed that to the lines
+       (31, -15 and 4 mV apart at 1, 2 and 3 us).
+     - high
+     - The line no longer waits for the precise path. A switch ties the OTA's output to its diode
+       node in power-down and for a hold after release, so the trim adds nothing while the precise
+       path wakes, and the fast path holds the line alone. The wake budget of each variant was
+       written before its wake-up was simulated (design note 31).
+     - wake, wake_mismatch, dump_offset bench
+   * - R37
+     - Poles inside the trim loop (the mirror's doublet, gate resistors, the integrator) near its
+       crossover make it ring.
+     - high
+     - The trim loop crosses over at 53 to 78 kHz. The integrator's 57 pF sits near the mirror
+       node's 74 pF, so the doublet seen between them nearly cancels, and the gate resistors' pole
+       is near 0.3 MHz. The loops bench opens the trim loop at a pin of its own and prints its
+       margin.
+     - trim_phase_margin at five corners and the crossings
+   * - R38
+     - A resistor in front of a large pair is a slow pole inside the trim loop, and without it the
+       pair's gates load sum.
+     - high
+     - Without the 12.5 kOhm resistors the I-V loop kept 46.8 degrees at code 0 with the test bus
+       closed (ff_hot), so they stay. A bypass across the one on sum, opened with the hold, kicked
+       the output by 1.35 mV, so there is none. During the hold sum is cut off from the pair and
+       both gates sit on the dump line, so sum never sees the pair's gate capacitance directly.
+     - iv_phase_margin at code 0, wake
+   * - R39
+     - A timed release spreads two to one over the corners and ends either too early or too late.
+     - high
+     - The hold's end no longer sets the wake-up. The one-shot is sized to outlast the precise
+       path at its slowest corner (9.9 to 12.2 us), and the wake bench prints its release for each
+       start. Its spread moves only the time from which the static linearity holds.
+     - wake at five corners, wake_mismatch
+   * - R40
+     - The supply budget did not close with a larger precise tail.
+     - medium
+     - The precise tail stays at 20 uA (30 uA left its pair in triode at ff_hot), with a 30 uA fast
+       line pair, a 6 uA trim pair and an 80 uA sink and source.
+     - active_current, active_current_margin
+   * - R41
+     - The model's single time constant from the full-scale rise missed mid-code steps by up to
+       35 LSB, and 0.94 LSB after the wake time.
+     - medium
+     - A second-order step with a dead time, fitted by least squares over the settle bench's
+       twelve steps at each corner, and the release played from the wake bench's waveform (design
+       note 30).
+     - model bench (printed track figures)
+   * - R42
+     - Form A was no easier to wake, because its well-tied tail crept for microseconds. The wake
+       row needs the fast path alone to hold the lines within 0.71 mV at the worst sample.
+     - high
+     - The tail's climb is in the budget, and its charge goes to the dump line's fast loop during
+       the hold. The fast path's own offset reached 0.83 mV sigma against the 0.3 mV aimed at, so
+       samples beyond 0.71 mV wait for the trim. Open: wake_mismatch stays in signoff/pending.
+     - wake_mismatch, pending
+
+6. Changes found in design
 ==========================
 
-5.1 Dump-line buffer topology
+6.1 Dump-line buffer topology
 -----------------------------
 
 The plan's buffer (OTA, nMOS device, PMOS mirror onto the dump line) was built first. Its loop
@@ -322,7 +405,7 @@ at the OTA output made it stable, but after a full-scale step the lines stayed 1
 150 ns and took up to 2 us to meet. The built buffer drives an nMOS sink on the dump line
 against a fixed PMOS source, an inverting stage that takes a Miller capacitor.
 
-5.2 Offset against speed
+6.2 Offset against speed
 ------------------------
 
 The dump OTA's mirror sets both its input-referred offset and a pole inside the dump loop. With
@@ -337,7 +420,7 @@ grows to at most 0.11 mV (ss_cold). The mirror's slower pole leaves a tail on th
 codes, so settling grows from 201 to 227 ns (ff_hot); both misses stay in signoff/pending. These
 figures come from a `signoff run` of the three configurations on a copy of commit 48870de.
 
-5.3 Gate-leakage cancellation
+6.3 Gate-leakage cancellation
 -----------------------------
 
 Every conducting unit tunnels gate current from vg into the ladder, and each bit routed to the
@@ -349,7 +432,7 @@ small switches on the leg's own gate signals, so a copy is never cut. The ladder
 2.34 to 0.074 LSB of DNL at ff_hot on the schematic (3 %), and 0.13 to 0.22 LSB on the extraction
 at every corner.
 
-5.4 Feed-forward bank
+6.4 Feed-forward bank
 ---------------------
 
 The plan's bank is eight nMOS sinks on the dump line, drawing from it while their leg is on the

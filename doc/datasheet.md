@@ -53,28 +53,32 @@ is routed to the output line loses a nearly fixed share of it. Two units with th
 a replica, held near the ladder's channel potential by a pMOS with its gate at vss, and one copy a
 leg, sized to that bit's loss, draws the loss from the line that the leg is on.
 
-The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
-driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, 1.08 mS at ff, 85 C in
-the diode run of design note 21) against a fixed PMOS source. A feed-forward bank of PMOS
-sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
-feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
-current at every code and a code change does not step the loop. The bank's halves follow the legs
-through the drivers' overlap, steered by complements of the switch signals that each driver makes
-with a transmission gate and an inverter after its nor gates, so their edges stay within 0.2 ns of
-the switches' (design note 25). A half that is off the line goes to a spill diode.
+The dump buffer has two paths. A fast amplifier, whose 20u/2u line pair on a 30 uA tail compares
+the two lines, drives an nMOS sink (240u/3u, 80 uA) on the dump line against a fixed PMOS source,
+and its mirror is made of the sink's own unit at the sink's current density, so its output rests at
+the sink's gate voltage at every corner. The dump loop crosses over at 5 to 21 MHz. A feed-forward
+bank of PMOS sources, an eighth of full scale copied from the V-I converter's current and
+binary-weighted, feeds each leg's share into the dump line while that leg is on it, so the sink
+carries the same current at every code and a code change does not step the loop. The bank's halves
+follow the legs through the drivers' overlap, steered by complements of the switch signals that
+each driver makes with a transmission gate and an inverter after its nor gates, so their edges stay
+within 0.2 ns of the switches' (design note 25). A half that is off the line goes to a spill diode.
+
+The precise path is a five-transistor OTA with an 8000 um2 PMOS pair behind 12.5 kOhm and a
+48u/96u nMOS mirror. Its output integrates the remaining line offset on 20 pF and steers the fast
+amplifier's balance through a trim pair of about a fifth of the line pair's transconductance, which
+compares that output with the OTA's own diode node. The fast path's offset (0.83 mV sigma) is
+therefore divided by the trim loop's gain, and the line offset is the precise OTA's own, 0.05 mV
+sigma for the cell alone. The trim loop crosses over at 53 to 78 kHz.
 
 The specification describes the buffer as a five-transistor OTA driving a PMOS source device in
-unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0.2 to 0.5 V away
-from the OTA mirror's diode voltage over the corners and supplies, which costs about 1 mV of
-systematic line offset for every 0.1 V against the 0.2 mV limit, and at ff_hot that gate voltage
-is beyond the OTA's output range. The built buffer therefore drives an nMOS sink sized so that its
-gate sits within about 10 mV of the mirror's diode voltage over the corners (a run of the two
-devices alone, design note 21), and the PMOS source
-supplies a fixed current. The sink is not made of the mirror's own 16u/16u units, whose gate area
-on the OTA output would cost 25 degrees of the dump loop's margin in a trial; the remaining
-difference gives up to 0.11 mV of systematic line offset (ss_cold, in `make test` on commit
-f2e0353). Two rebuilt buffers that part the loop's speed from the OTA's mirror settled well inside
-200 ns but failed the wake-up, so the built one stays (design note 27).
+unity feedback. Here the five-transistor OTA is the buffer's precision core and does not drive the
+line. Driving a PMOS source directly, its output would have to sit at that device's gate voltage,
+0.2 to 0.5 V from its own mirror's diode voltage over the corners, about 1 mV of systematic line
+offset for every 0.1 V against the 0.2 mV limit, and at ff_hot beyond its output range. Driving the
+line through its own sink, the mirror that its offset needs held the dump loop near 2 MHz and
+settling at 220 ns (design notes 21 and 27). The fast path gives the loop its speed, and the OTA
+only trims it.
 
 ### 3.2 Power-down
 
@@ -82,6 +86,18 @@ With pd high the bias lines go to their rails, which turns every mirror off, the
 is cut at its foot, and the gate rail vg of the ladder and its drivers is grounded. The ibias source
 must be off while pd is high, and the pin is held at vss. Supply, ibias and vref currents all count
 in the sleep figure.
+
+While pd is high, and for a hold after its release, a switch ties the precise OTA's output to its
+diode node, so the trim adds nothing and the line holds the fast path's own offset while the
+precise path's large nodes recharge. A one-shot on the gate rail, a small current from the bias
+line into 6.3 pF, ends the hold 9.9 to 12.2 us after release, and the trim loop then moves the line
+to the precise offset with a time constant of 2 to 3 us. The output is within 0.5 LSB of midscale
+about 1 us after release (section 10), but the static linearity of section 10 holds only from
+about 25 us after release, which is the hold's end plus five of the trim loop's time constants, an
+estimate from those figures. Until then the lines part by the fast path's offset, 0.83 mV sigma,
+and every millivolt of it costs about 2 LSB of INL at the typical ladder drop. A part whose fast
+path is more than about 0.71 mV off wakes to 0.5 LSB only when the trim takes over, 10.6 to 11.7 us
+after release in three of 8 mismatch samples at tt (wake_mismatch, open).
 
 ### 3.3 Test mode
 
@@ -103,7 +119,7 @@ The cells are listed below, each in spice/.
 | ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
 | ir_drivers | eight make-before-break driver pairs on vg, with matched complements for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
-| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs and a 16u/16u mirror, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
+| ir_dump    | fast amplifier on a Miller-compensated nMOS sink against an 80 uA PMOS source, 5T precise OTA (20 uA, 8000 um2 inputs, 48u/96u mirror) trimming it through a held integrator, feed-forward bank |
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
 | ir_ctrl    | test controller, SystemVerilog, run through d_cosim with the kit's sg13g2_buf_2 outputs |
 
@@ -366,14 +382,19 @@ extraction.
 |--------|----------------------------------------------------|----------------------------------------------------|
 | dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | transient staircase of all 256 codes in Gray order, 2 us a code, endpoint fit |
 | settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255, each checked against its code, with its error 100, 150 and 200 ns after the edge printed |
-| wake   | wake_us                                            | 5 us of power-down, then release at code 128       |
+| wake   | wake_us, hold_short_us, hold_pod_us                | release at code 128 from the power-down operating point and after 5 us of power-down that follows an active interval, both against the active midscale level, the worse reported; 30 us window over the trim hold's end |
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
-| loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
+| loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg, trim_pm_deg     | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
 | model  | sfdr_dbc, match_lsb                                | dc staircase, full-scale step and wake-up fitted into the model; tone and tx sequence through it, with the tracking figures of section 6 printed beside them |
 | ctrl   | failures, checks, reset_unknowns                   | controller bench and reset test in Icarus (section 7) |
 | flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA, setup and hold at both the slow and fast Liberty corners (section 7) |
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
+
+The main configuration also holds three rows of the project's own: wake_mismatch (the wake bench
+over 8 fixed-seed mismatch samples at tt, at most 1.5 us), trim_phase_margin (the trim loop, at
+least 60 degrees at every corner) and active_current_margin (at most 585 uA at tt, 2.5 % under the
+specification's limit).
 
 The model bench runs the tx transient at tt only, where model_match is judged, and the ctrl and
 flow benches have no process corner. Every transient and ac bench solves with KLU and 1 TOhm

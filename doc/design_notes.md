@@ -580,3 +580,78 @@ bench on commit 8faf0eb, which runs at most two decks at once and starts the lon
 
 At tt the whole bench took 426 s of user time and 4 min 26 s on the clock, against about 5 min
 15 s with the decks started in their earlier order.
+
+## 31. Dump loop with a held trim: settling and offset met, wake-up over mismatch open
+
+Forms A and B (note 27) met settling and the least-drop INL but did not wake, because their
+precise path's large nodes recharge for microseconds after release and the trim reached the line
+one to one. The rebuilt buffer keeps form B's division of work and adds a hold. A fast amplifier
+drives the sink and holds the lines together by itself. The precise five-transistor OTA integrates
+the remaining line offset on its output node, o, and steers the fast amplifier's balance through a
+trim pair of about a fifth of the line pair's transconductance, which compares o with the OTA's own
+diode node, m. A switch ties o to m in power-down and for a hold time after release, so the trim
+adds nothing while the precise path wakes and the line holds the fast path's own offset. A
+one-shot on vg (a 1u/20u pMOS on pb charging 6.3 pF) opens the switch 9.9 to 12.2 us after
+release, when the precise path has settled at every corner, and the trim loop (53 to 78 kHz) then
+moves the line monotonically from the fast path's offset to the precise one.
+
+Two variants were built on that plan in parallel, V1 with a single-stage fast amplifier whose
+mirror is the sink's own unit and density, and V2 with a current-mode second stage that frees the
+fast amplifier's load from the sink's density. Each one's wake budget was written at its slowest
+corner before its wake-up was simulated, and is set out below with the simulation.
+
+| Term, slowest corner                        | V1 (ss_hot_rlow)            | V2 (ss_hot_rlow)            |
+|---------------------------------------------|-----------------------------|-----------------------------|
+| bias and taps                               | 0.3 us                      | 0.3 us                      |
+| precise tail, from its sleep voltage        | 1.35 us (25 pC on 18.6 uA)  | 1.6 us (2 x 23 pF to 0.63 V on 18 uA) |
+| m and o tied, from 0 V                      | 3.6 us (129 pF to 0.513 V)  | 2.8 us (128 pF to 0.40 V)   |
+| m's approach to 1 mV                        | 5.4 us (1.4 us)             | 2.75 us (to 14 mV)          |
+| precise path up, so the hold must outlast   | 10.7 us                     | 7.5 us                      |
+| trim settling after the hold                | 0 in the wake figure while the fast offset is inside 0.71 mV | the same |
+| hold released, simulated                    | 11.65 us                    | 7.85 us                     |
+| wake, short start / from power-down         | 0.77 / 1.44 us              | 1.12 / 1.67 us              |
+| lines apart at 0.5 / 1 / 1.5 us, from power-down | 0.07 / -2.54 / -0.82 mV | -21.7 / -2.85 / -0.24 mV    |
+| settle_ns, worst of five corners            | 153.9 ns                    | 381.4 ns                    |
+| fast path's own offset, 30 samples at tt    | 0.834 mV sigma              | 0.27 mV sigma               |
+| cell offset, 30 samples at tt               | 0.0498 mV sigma             | 0.057 to 0.076 mV sigma     |
+
+V1's figures come from `signoff sim signoff/intra_rung.toml BENCH --corner C` on commit 7a55c0e
+and V2's on c66edb7 (wake rerun on e5cb522 within 7 ns). The fast path's own offset was measured
+with the hold forced closed (benches/dump_offset_fast.sp grounds vg), over 30 samples at tt. At
+tt V1 woke in 0.77 and 1.47 us and V2 in 0.99 and 1.54 us from the two starts.
+
+Both budgets missed one term, the precise pair's gate charge. After a release from the power-down
+operating point the precise tail climbs from about 0 V, and each half's 35 pF pulls current from
+the line its gate sits on. Behind its gate resistor on sum that moved V1's output by 100 mV for a
+microsecond (wake 2.35 us at tt). V1 therefore cuts sum off the pair during the hold and puts both
+gates on the dump line, whose fast loop absorbs the charge (1.44 us at ss_hot_rlow). V2 has no gate
+resistors, so its pair's gate capacitance also loads sum and the dump line at the loops'
+crossovers. Its dump loop needed a 15 pF Miller capacitor and crossed over at only 1.3 to 2 MHz,
+and it settled in 270 to 381 ns. V1 was taken through the rest.
+
+V1 then still woke in 1.51 to 1.65 us from the power-down operating point at the cold corners. A
+wake run at tt and ss_cold with the cell's nodes saved placed the cause after the tail had
+settled. From 0.8 to 1.6 us after release m and the integrator climb from 0 V, on the pair's two
+halves into unequal capacitances (74 and 57 pF), and the 1u/0.5u hold switch let them part by
+10 mV, which the trim pair put on the line as 2.3 mV. An 8u/0.13u switch holds them within
+0.7 mV, and the wake from that start fell to 0.98 to 1.14 us at the five corners (commit d7fcaeb,
+figures in section 31.1). Its channel charge at the hold's end moves o by about 0.1 mV, a fifth of
+that on the line, which the trim then removes.
+
+The fast path's own offset is still 0.83 mV sigma, against the 0.3 mV that the wake-up over
+mismatch needs. Only the mirror's length reduced it (3.84 mV at 1u, 1.00 mV at 2u, 0.75 to 0.83 mV
+at 3u, 0.61 mV at 4u), and the sink, of the mirror's unit and density, grows with the square of
+that length until its gate capacitance on y takes the dump loop's margin (62 degrees at ff_hot at
+3u, short of 50 at 4u). Over 8 samples at tt V1 (29d8e99) woke in 1.30 to 11.68 us. The three
+samples whose fast offset is beyond about 0.71 mV stay outside 0.5 LSB until the trim takes over
+after the hold. V2's freed load reached 0.27 mV sigma, which is the way to close the row, but only
+once its loop is fast, for example with V1's gate resistors and hold steering in front of its
+precise pair. wake_mismatch stays open in signoff/pending with its figure.
+
+The trim ratio is a fifth, not the plan's tenth. The precise OTA's gain is only about 200 at tt
+(20 at ff_hot), so at a tenth the fast path's offset reached the line divided by about 20 and the
+cell measured 0.062 to 0.067 mV sigma. At a fifth the cell measures 0.0498 mV. A 30 uA precise tail
+would shorten the wake of the precise path, but at ff_hot the 48u/96u mirror's diode then rises to
+0.56 V and leaves the pair in triode, so the tail stays at 20 uA. A bypass across the gate resistor
+on sum, opened with the hold, kicked the output by 1.35 mV when it opened, so there is none: the
+hold outlasts the resistors' 0.5 us many times over.
