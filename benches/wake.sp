@@ -63,9 +63,9 @@ foreach start 0 1
   alterparam pod = $start
   reset
   save v(out) v(ibias) i(vdd) v(vdd) v(xdut.sum) v(xdut.dump) v(xdut.xcore.xdump.hold)
-  * A 4 ns step moved no figure by more than 2 ns against 2 ns at tt and
-  * halves the run, about 2 CPU minutes for both starts.
-  tran 1n $tend 0 4n
+  * A 10 ns step moved no figure by more than 6 ns against 4 ns at tt and
+  * halves the run, about a CPU minute for both starts.
+  tran 1n $tend 0 10n
   let t    = time
   let vout = v(out)
   let lsb  = $lsb
