@@ -441,3 +441,14 @@ so the line's net demand is one LSB at every code. The sinks would draw up to 40
 through their spill path, about 610 uA in all against the 600 uA limit, while the sources let the
 fixed dump source fall from 180 to 140 uA. A source steered off the line goes to a spill diode and
 is never opened.
+
+6.5 Dump buffer with a held trim
+--------------------------------
+
+The precise OTA's mirror, which its offset needs, held the dump loop near 2 MHz. The rebuilt
+buffer drives the sink from a fast amplifier and lets the precise OTA only trim that amplifier's
+balance, through a trim pair of about a fifth of the line pair's transconductance. Forms with that
+division woke in more than 4 us, because the trim passed the precise path's slow recharge to the
+line. A switch now ties the OTA's output to its own diode node in power-down and for about 10 to
+12 us after release, so the trim adds nothing until the precise path has settled, and the wake-up
+rests on the fast path alone (design note 31).
