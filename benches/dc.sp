@@ -176,10 +176,11 @@ save v(out) v(xdut.sum) v(xdut.dump)
 * staircase
 * Every level is read where the loops have settled, so the truncation error on
 * the way there does not reach it: trtol=1000 leaves the step to Newton and
-* the 500 ns limit, with about a fifth of the default's timepoints. Without the
-* limit the levels moved by up to 3 mLSB.
+* the 250 ns limit, with a fraction of the default's timepoints. Without a
+* limit the levels moved by up to 3 mLSB, and at 500 ns one mismatch sample
+* stopped on a timestep too small at a code edge.
 option trtol=1000
-tran 2u 512u 0 500n
+tran 2u 512u 0 250n
 let reached = time[length(time) - 1]
 set reached = "$&reached"
 

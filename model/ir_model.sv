@@ -26,7 +26,7 @@ module ir_model (
     output real        out
 );
 
-    localparam int SHAPE_MAX = 4096;
+    localparam int SHAPE_MAX = 16384;
 
     // parameters
     real level [0:255];
@@ -127,7 +127,9 @@ module ir_model (
                 level[index] = value;
                 levels++;
             end else if ($sscanf(line, "shape %d %f", index, value) == 2) begin
-                if (index != points || index >= SHAPE_MAX)
+                if (index >= SHAPE_MAX)
+                    $fatal(1, "ir_model: shape index %0d beyond the table's %0d points in %s", index, SHAPE_MAX, path);
+                if (index != points)
                     $fatal(1, "ir_model: shape index %0d out of order in %s", index, path);
                 shape[index] = value;
                 points++;
