@@ -655,3 +655,32 @@ would shorten the wake of the precise path, but at ff_hot the 48u/96u mirror's d
 0.56 V and leaves the pair in triode, so the tail stays at 20 uA. A bypass across the gate resistor
 on sum, opened with the hold, kicked the output by 1.35 mV when it opened, so there is none: the
 hold outlasts the resistors' 0.5 us many times over.
+
+### 31.1 Figures of the held-trim buffer
+
+The figures below come from `make signoff` on commit 59f0714, whose buffer is that of d7fcaeb, and
+the offsets from `make dump-offset` and `signoff sim signoff/outside_ci/dump_offset.toml
+dump_offset dump_offset_fast --samples 0` on the same circuit. The wake bench ran at a 10 ns step.
+
+| Figure                                   | tt          | ss_cold     | ss_cold_rlow | ss_hot_rlow | ff_hot      |
+|------------------------------------------|-------------|-------------|--------------|-------------|-------------|
+| settle_ns                                | 137.5       | 134.0       | 116.2        | 153.9       | 132.5       |
+| wake, short start / power-down start (us)| 0.682 / 1.092 | 0.489 / 1.142 | 0.494 / 1.076 | 0.714 / 1.104 | 0.779 / 0.972 |
+| hold released after release (us)         | 10.75       | 12.18       | 12.18        | 11.65       | 9.93        |
+| dump loop crossover, least margin        | 8.9 to 13.4 MHz, 63.6 deg | 12.5 to 21.3 MHz, 57.0 deg | 10.6 to 16.1 MHz, 67.4 deg | 5.2 to 7.2 MHz, 75.3 deg | 6.7 to 8.8 MHz, 62.4 deg |
+| trim loop crossover, least margin        | 77 kHz, 70.5 deg | 77 kHz, 66.5 deg | 78 kHz, 68.1 deg | 53 kHz, 75.5 deg | 60 kHz, 93.8 deg |
+| cell offset, nominal (mV)                | 0.001       | 0.009       | 0.009        | 0.007       | -0.102      |
+| fast path's own offset, nominal (mV)     | -0.058      | 0.188       | 0.188        | 0.116       | -0.395      |
+| active_ua                                | 572.4       | 532.9       | 541.6        | 545.0       | 606.7       |
+
+Over 30 samples at tt the cell's offset has a sigma of 0.0498 mV and the fast path's own 0.833 mV
+(-1.43 to 2.13 mV). Every one of the twelve steps is within 0.12 LSB 200 ns after its edge at every
+corner (0.11 LSB at ss_hot_rlow, 0.05 LSB at tt). Over 8 mismatch samples at tt the wake-up takes
+0.85 to 11.68 us, and four samples wait for the trim. The dc bench gives 0.51 LSB of DNL and
+0.31 LSB of INL at worst over 30 samples at tt, and 0.10 mV of line offset at ff_hot. At ff_hot
+the precise OTA's gain falls to about 20 and the trim loop's DC gain to about 13 dB, so a fifth of
+the fast path's -0.40 mV stays on the line there.
+
+The dc staircase stopped on a timestep too small at a code edge in one of the 30 samples at tt
+with the new buffer, at the bench's 500 ns step limit. At 250 ns it completes, in about the same
+CPU time, because the Newton steps rather than the limit set most of the timepoints.
