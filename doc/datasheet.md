@@ -240,23 +240,23 @@ release is taken from that same waveform, so the two wake figures check the tabl
 rather than a fit. The bench therefore also prints the model's distance from the other start of
 the wake bench, the release from the power-down operating point.
 
-The fitted parameters and the model's figures at each corner are listed below, from model bench
-runs on commit 8faf0eb (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
+The fitted parameters and the model's figures at each corner are listed below, from the model
+bench in `make signoff` on commit 59f0714.
 
 | Corner       | tau (ns) | damping | delay (ns) | pd_v (V) | LSB (mV) | fit rms (LSB) | sfdr_dbc | match_lsb | pod release after wake (LSB) |
 |--------------|----------|---------|------------|----------|----------|---------------|----------|-----------|------------------------------|
-| tt           | 14.00    | 0.833   | 0.00       | -0.0226  | 1.945    | 2.66          | 66.66    | 0.191     | 0.10                         |
-| ss_cold      | 14.72    | 0.920   | 0.00       | 0.0365   | 1.928    | 2.51          | 66.77    |           | 0.33                         |
-| ss_cold_rlow | 12.97    | 0.875   | 0.00       | 0.0408   | 1.925    | 2.41          | 66.49    |           | 0.29                         |
-| ss_hot_rlow  | 14.19    | 0.832   | 0.43       | 0.0362   | 1.908    | 2.52          | 66.65    |           | 0.11                         |
-| ff_hot       | 13.19    | 0.754   | 0.06       | 0.0001   | 1.970    | 2.80          | 66.55    |           | 0.09                         |
+| tt           | 12.77    | 0.902   | 0.00       | 0.0203   | 1.945    | 2.53          | 66.64    | 0.115     | 0.23                         |
+| ss_cold      | 13.23    | 1.014   | 0.00       | 0.2225   | 1.929    | 2.24          | 66.64    |           | 0.57                         |
+| ss_cold_rlow | 11.74    | 0.957   | 0.00       | 0.2142   | 1.925    | 2.12          | 66.62    |           | 0.55                         |
+| ss_hot_rlow  | 13.16    | 0.902   | 0.04       | 0.1097   | 1.908    | 2.35          | 66.63    |           | 0.26                         |
+| ff_hot       | 12.28    | 0.809   | 0.00       | -0.0004  | 1.970    | 2.78          | 66.53    |           | 0.17                         |
 
 wake_dead is 0 at every corner, because the output leaves its power-down level within 5 ns of the
-release, and wake_track_lsb and wake_after_lsb print 0.000. The last column is the model's
-distance from the wake bench's release from the power-down operating point, from the wake time
-on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 19.97, 8.74, 1.49 and 0.87 LSB,
-against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9, whose
-match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
+release, and wake_track_lsb and wake_after_lsb print 0.000 (0.001 at ss_cold_rlow). The last column
+is the model's distance from the wake bench's release from the power-down operating point, from
+the wake time on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 21.03, 7.36, 1.34 and
+0.33 LSB, against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9 on
+the earlier buffer, whose match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
 
 The residue at 150 ns has both signs. Steps down to code 0 (128 to 0, 55 to 0) are 0.6 to 0.9 LSB
 above the model, and steps from high codes down to mid codes (247 to 85, 200 to 55) are 0.6 LSB
