@@ -258,13 +258,10 @@ the wake time on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 21.
 0.33 LSB, against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9 on
 the earlier buffer, whose match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
 
-The residue at 150 ns has both signs. Steps down to code 0 (128 to 0, 55 to 0) are 0.6 to 0.9 LSB
-above the model, and steps from high codes down to mid codes (247 to 85, 200 to 55) are 0.6 LSB
-below it, so no single linear response holds both within 0.5 LSB. Within the first 50 ns the
-transistors slew, and the major-carry steps between 127 and 128 glitch by up to 19 LSB, which a
-linear model does not hold. The release from the power-down operating point rings differently from
-the one the shape was taken from, and differs from the model by up to 152 LSB at tt before the
-wake time.
+Within the first 50 ns the transistors slew, and the major-carry steps between 127 and 128 glitch
+by up to about 20 LSB, which a linear model does not hold. The release from the power-down
+operating point rings differently from the one the shape was taken from, and differs from the
+model by up to 36 LSB at tt before the wake time.
 
 The model's settling is linear, so it has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
