@@ -70,12 +70,15 @@ while i < 12
 end
 
 * validity
+* The fit takes each step from its own settled start and end, so a step off
+* its code is counted and printed but does not void the run; the settle bench
+* holds every step to its code. The DAC must still convert.
 let swing_v = v255 - v0
-if (lsb > 1.5m) and (missed = 0)
+if lsb > 1.5m
   echo "step_swing_v = $&swing_v"
   echo "step_missed = $&missed"
 else
-  echo "step_error: $&missed steps off their code, or $&lsb V per LSB"
+  echo "step_error: $&lsb V per LSB, not a converting DAC"
 end
 .endc
 .end
