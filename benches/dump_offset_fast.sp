@@ -18,21 +18,26 @@ Iref  iref 0  5u
 * bank feeds all but the termination's LSB of it.
 Ild   dump 0  40u
 
+* hold forced
+* The one-shot's timing node is held at ground, so the hold switch stays
+* closed and the trim contributes nothing. The vg pin stays on the bias,
+* because it also gates the turn-round's power-down clamp.
+Vth   xdump.th  0  0
+
 * code
-* The one-shot's vg input is grounded, so the hold switch stays closed and
-* the trim contributes nothing.
 Vhi   hi   0  {vdd}
 Vlo   lo   0  0
 Xdump sum dump dump trim trim iref
 +     lo lo lo lo lo lo lo lo
 +     hi hi hi hi hi hi hi hi
 +     hi hi hi hi hi hi hi hi
-+     lo lo lo lo lo lo lo lo ibias pb lo vdd 0  ir_dump
++     lo lo lo lo lo lo lo lo ibias pb vg vdd 0  ir_dump
 
 .control
 set num_threads=1
 op
 let offset_mv = (v(dump) - v(sum)) * 1000
 echo "offset_mv = $&offset_mv"
+echo "hold = $&v(xdump.hold)"
 .endc
 .end

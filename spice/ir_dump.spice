@@ -11,41 +11,69 @@
 * the bank reference, an eighth of the V-I converter's current.
 
 *------------------------------------------------------------------------------
-* fast amplifier and sink
+* fast amplifier
 *------------------------------------------------------------------------------
-* tails, 30 uA and 6 uA
-XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=3
-XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=2.4u l=2u
+* tails, 20 uA and 4 uA
+XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
+XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=1.6u l=2u
 
 * line pair
-* 160 um2 a side in weak inversion. The wake row leans on this pair and the
-* mirror below, since their offset is all the line sees during the hold.
-XMA1  df    dsense ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
-XMA2  y     sum    ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
+* 400 um2 a side in weak inversion, about 210 uS at tt. Its offset and the
+* mirror's are all the line sees during the hold.
+XMA1  da    dsense ta    ta    sg13_lv_pmos  w=40u  l=2u   m=5
+XMA2  ya    sum    ta    ta    sg13_lv_pmos  w=40u  l=2u   m=5
+
+* cascodes
+XCA1  df    vss    da    da    sg13_lv_pmos  w=20u  l=0.5u
+XCA2  y     vss    ya    ya    sg13_lv_pmos  w=20u  l=0.5u
 
 * trim pair
-* About a fifth of the line pair's transconductance, so the trim's range on
-* the line is a few mV. The precise OTA's gain is only about 200, and at a
-* tenth the fast path's offset reached the line divided by about 20, too
-* little for the cell's 0.05 mV.
-XMB1  df    m      tb    tb    sg13_lv_pmos  w=10u  l=2u
-XMB2  y     tsense tb    tb    sg13_lv_pmos  w=10u  l=2u
+* About a seventh of the line pair's transconductance.
+XMB1  da    m      tb    tb    sg13_lv_pmos  w=16u  l=4u
+XMB2  ya    tsense tb    tb    sg13_lv_pmos  w=16u  l=4u
 
 * mirror load
-* The sink's own unit and current density (18 uA on 50u against 80 uA on
-* 240u), so y rests at the sink's gate voltage. The length is for offset and
-* is bound by the sink's gate load on y: 4u left the dump loop short of
-* margin at ff_hot.
-XMF1  df    df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
-XMF2  y     df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
+* Four 16u/12u units a side, sized for offset alone, since the sink no longer
+* shares their density.
+XMF1  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF2  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF3  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF4  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF5  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF6  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF7  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 
-* sink and source, 80 uA
-XMN   dump  y      vss   vss   sg13_lv_nmos  w=240u   l=3u   ng=12
+*------------------------------------------------------------------------------
+* current-mode stage and sink
+*------------------------------------------------------------------------------
+* unit on y and its cascode
+* y rests on the mirror's diode voltage when this device carries a mirror
+* unit's current. The sink's drain-induced gain and the turn-round's ratio
+* leave it about 12 % short at tt, so it is 14u rather than 16u wide, which
+* centres the fast path's systematic offset over the corners.
+XMGC  g     ta     gx    vss   sg13_lv_nmos  w=8u   l=1u
+XMG   gx    y      vss   vss   sg13_lv_nmos  w=14u  l=12u
+
+* turn-round, 2.5 uA to 18 uA
+* 1u/1u keeps its diode pole near 50 MHz, inside the Miller loop.
+XMR1  g     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=2
+XMR2  k     g      vdd   vdd   sg13_lv_pmos  w=1u   l=1u   m=14
+
+* power-down clamp
+* In power-down the unit on y and its cascode leak about 50 nA at ff_hot,
+* which the turn-round would copy seven times into the sink. The clamp
+* shuts the turn-round off while vg is low.
+XMRC  g     vg     vdd   vdd   sg13_lv_pmos  w=0.5u l=0.5u
+
+* sink diode, sink and source, 18 uA and 80 uA on a 10u/1u unit
+XMK   k     k      vss   vss   sg13_lv_nmos  w=20u  l=1u   ng=2
+XMN   dump  k      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
-* 4 pF with 6 kOhm gives 62 degrees at ff_hot, code 0, near 7 MHz.
-XCF   y     cf     cap_cmim  w=52u  l=52u
+* 7.3 pF with 6.2 kOhm gives 61 degrees at ff_hot, code 0, near 3.7 MHz.
+XCF   y     cf     cap_cmim  w=70u  l=70u
 XRF   cf    dump   vss   rppd  w=1u   l=24u
 
 *------------------------------------------------------------------------------
