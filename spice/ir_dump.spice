@@ -76,6 +76,14 @@ XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 XCF   y     cf     cap_cmim  w=70u  l=70u
 XRF   cf    dump   vss   rppd  w=1u   l=24u
 
+* line capacitor
+* The Miller capacitor closes a local loop from y through the turn-round and
+* the sink back to y, which rang near 40 MHz and grew into a limit cycle
+* after a code step with the line's own few pF. 20 pF on the line brings that
+* loop's crossover near 16 MHz, well under the turn-round's pole. The loops
+* bench opens only the outer loop and does not show it.
+XCD   dump  vss    cap_cmim  w=116u l=116u
+
 *------------------------------------------------------------------------------
 * precise OTA
 *------------------------------------------------------------------------------
