@@ -33,16 +33,17 @@ XMB1  da    m      tb    tb    sg13_lv_pmos  w=16u  l=4u
 XMB2  ya    tsense tb    tb    sg13_lv_pmos  w=16u  l=4u
 
 * mirror load
-* Four 16u/12u units a side, sized for offset alone, since the sink no longer
-* shares their density.
-XMF1  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF2  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF3  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF4  df    df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF5  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF6  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF7  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
-XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
+* Four 16u/8u units a side, sized for offset alone, since the sink no longer
+* shares their density. At 16u/12u the df node's pole-zero doublet took 11
+* degrees from the dump loop.
+XMF1  df    df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF2  df    df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF3  df    df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF4  df    df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF5  y     df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF6  y     df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF7  y     df     vss   vss   sg13_lv_nmos  w=16u  l=8u
+XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=8u
 
 *------------------------------------------------------------------------------
 * current-mode stage and sink
@@ -53,7 +54,7 @@ XMF8  y     df     vss   vss   sg13_lv_nmos  w=16u  l=12u
 * leave it about 12 % short at tt, so it is 14u rather than 16u wide, which
 * centres the fast path's systematic offset over the corners.
 XMGC  g     ta     gx    vss   sg13_lv_nmos  w=8u   l=1u
-XMG   gx    y      vss   vss   sg13_lv_nmos  w=14u  l=12u
+XMG   gx    y      vss   vss   sg13_lv_nmos  w=14u  l=8u
 
 * turn-round, 2.5 uA to 18 uA
 * 1u/1u keeps its diode pole near 50 MHz, inside the Miller loop.
@@ -72,8 +73,8 @@ XMN   dump  k      vss   vss   sg13_lv_nmos  w=80u  l=1u   ng=8
 XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
 
 * compensation
-* 7.3 pF with 6.2 kOhm gives 61 degrees at ff_hot, code 0, near 3.7 MHz.
-XCF   y     cf     cap_cmim  w=70u  l=70u
+* 10 pF with 6.2 kOhm gives 66 degrees at ff_hot, code 0, near 3.3 MHz.
+XCF   y     cf     cap_cmim  w=82u  l=82u
 XRF   cf    dump   vss   rppd  w=1u   l=24u
 
 * line capacitor
