@@ -47,7 +47,7 @@ The figures are set out below against the brief's targets.
 | vi_pm_deg | 60.9 | 60.5 | 61.0 | 83.2 | 67.6 (copy) | 50 | loops |
 | iv_pm_deg | 66.2 | 69.4 | 65.5 | 63.5 | 61.6 (copy) | 50 | loops |
 | dump_pm_deg (crossover) | 67.8 (4.4 MHz, code 0) | 41.8 (8.5 MHz, code 255) | 66.3 (4.9 MHz, code 0) | 70.0 | 65.9 (3.3 MHz, code 0, copy) | 50 | loops |
-| trim_pm_deg | 72.2 | 68.5, no figure for code 0, bus 1 | 70.0, no figure for code 0, bus 1 | 76.7 | 99.5 (copy) | 60 | loops |
+| trim_pm_deg | 72.2 | 68.5, no figure for code 0, bus 1 | 70.0, no figure for code 0, bus 0 | 76.7 | 99.5 (copy) | 60 | loops |
 | wake_us (short / power-down start) | 1.222 (0.796 / 1.222) | 1.306 (0.696 / 1.306) | | | | 1.2 | wake |
 | hold release, power-down start | 10.75 us | 12.17 us | | | | | wake |
 | wake_us, 8 samples | 1.084 to 1.421 us (short start 0.667 to 1.024 us) | | | | | 1.5 | wake, samples of the same run |
