@@ -656,6 +656,17 @@ would shorten the wake of the precise path, but at ff_hot the 48u/96u mirror's d
 on sum, opened with the hold, kicked the output by 1.35 mV when it opened, so there is none: the
 hold outlasts the resistors' 0.5 us many times over.
 
+A third variant (V3, commit b01c41a) put V2's fast amplifier, with its load sized for offset and
+its current-mode stage, in front of the landed precise path, gate resistors, steering and hold
+included. Its fast path reached 0.318 mV sigma over 30 samples at tt with no sample beyond
+0.71 mV, and its wake-up over the 8 samples took 1.08 to 1.42 us, so the row is within reach of
+that form. It is not in the design, because it missed other rows in its first cut: settling 229 ns
+at tt and 208 ns at ff_hot, the dump loop's margin 41.8 degrees at ss_cold, the cell's offset
+0.071 mV sigma, and the wake from the power-down operating point 1.22 to 1.31 us. The Miller
+capacitor there closes a local loop through the current-mode stage and the sink, which rang after
+every code step until 20 pF was put on the dump line, and the loops bench, which opens only the
+outer loop, does not see it. The figures are from `signoff sim` runs on b01c41a's devices.
+
 ### 31.1 Figures of the held-trim buffer
 
 The figures below come from `make signoff` on commit 59f0714, whose buffer is that of d7fcaeb, and
