@@ -176,13 +176,22 @@ save v(out) v(xdut.sum) v(xdut.dump)
 * staircase
 * Every level is read where the loops have settled, so the truncation error on
 * the way there does not reach it: trtol=1000 leaves the step to Newton and
-* the 250 ns limit, with a fraction of the default's timepoints. Without a
-* limit the levels moved by up to 3 mLSB, and at 500 ns one mismatch sample
-* stopped on a timestep too small at a code edge.
+* the 500 ns limit, with about a fifth of the default's timepoints. Without the
+* limit the levels moved by up to 3 mLSB. A few mismatch samples stop on a
+* timestep too small at a code edge, so a staircase cut short is run again at
+* a tighter limit; one at 500 ns passed at 250 ns, one at 250 ns at 100 ns.
 option trtol=1000
-tran 2u 512u 0 250n
-let reached = time[length(time) - 1]
-set reached = "$&reached"
+set reached = 0
+foreach limit 500n 100n 25n
+  if $reached < 511.9u
+    if $reached > 0
+      echo "dc: staircase stopped at $reached s, run again at a $limit step limit"
+    end
+    tran 2u 512u 0 $limit
+    let reached = time[length(time) - 1]
+    set reached = "$&reached"
+  end
+end
 
 * level at the end of each dwell
 * The tran step is the dwell, so point k of the linearized plot lies 2.5 ns
