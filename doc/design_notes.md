@@ -696,6 +696,6 @@ The dc staircase stopped on a timestep too small at a code edge in one of the 30
 with the new buffer (246 us, at the bench's 500 ns step limit), and at a 250 ns limit it passed
 there but stopped in one of the 30 least-drop samples (432 us). Neither a larger Newton iteration
 limit, a larger gmin nor the default solver in place of KLU carried that sample through, and a
-100 ns limit did, at about 40 % more CPU time. The bench therefore runs at 500 ns and runs a
-staircase that stops again at 100 ns, then 25 ns. Runs of the two samples alone on commit 0c8ab40
+100 ns limit did, at about 40 % more CPU time. The bench therefore runs at 500 ns, and a
+staircase that stops is run again at 100 ns, then at 25 ns. Runs of the two samples alone on commit 0c8ab40
 gave 0.3068 and 0.1656 LSB of INL, against 0.3067 LSB at 250 ns and 0.1654 LSB at 100 ns.
