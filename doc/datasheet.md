@@ -184,6 +184,24 @@ The model's spectrum for the SFDR row at tt is shown below (section 6).
 
 ![Model spectrum](spectrum.png)
 
+### 5.5 Supply current
+
+The supply current at tt is set out below by block, from the currents that the netlists set. The
+ladder's 40 uA is drawn through the I-V output stage and the bank, so it has no row of its own.
+The supply bench measures 572.4 uA at tt (the worst of codes 0, 128 and 255), in `make signoff` on
+commit 59f0714, against the specification's 600 uA and the 585 uA that keeps 2.5 % of margin.
+
+| Block                                          | Current  |
+|------------------------------------------------|----------|
+| I-V op-amp (tail, output stage, line)          | 330 uA   |
+| dump buffer's PMOS source and sink             | 80 uA    |
+| dump buffer's fast line pair and trim pair     | 36 uA    |
+| dump buffer's precise OTA tail                 | 20 uA    |
+| V-I op-amp, cascode biases, pb line            | 60 uA    |
+| bank and its reference                         | 45 uA    |
+| one-shot of the trim hold                      | 0.25 uA  |
+| total set by the netlists                      | 571 uA   |
+
 ## 6. Real-number model
 
 model/ir_model.sv is a real-number SystemVerilog model of the DAC for system simulation. After a
