@@ -692,10 +692,13 @@ corner (0.11 LSB at ss_hot_rlow, 0.05 LSB at tt). Over 8 mismatch samples at tt 
 the precise OTA's gain falls to about 20 and the trim loop's DC gain to about 13 dB, so a fifth of
 the fast path's -0.40 mV stays on the line there.
 
-The dc staircase stopped on a timestep too small at a code edge in one of the 30 samples at tt
-with the new buffer (246 us, at the bench's 500 ns step limit), and at a 250 ns limit it passed
-there but stopped in one of the 30 least-drop samples (432 us). Neither a larger Newton iteration
-limit, a larger gmin nor the default solver in place of KLU carried that sample through, and a
-100 ns limit did, at about 40 % more CPU time. The bench therefore runs at 500 ns, and a
-staircase that stops is run again at 100 ns, then at 25 ns. Runs of the two samples alone on commit 0c8ab40
-gave 0.3068 and 0.1656 LSB of INL, against 0.3067 LSB at 250 ns and 0.1654 LSB at 100 ns.
+The dc staircase stopped on a timestep too small in the middle of a code edge in one of the 30
+samples at tt with the new buffer (246 us, at the bench's 500 ns step limit), and at a 250 ns limit
+it passed there but stopped in one of the 30 least-drop samples (432 us). Neither a larger Newton
+iteration limit, a larger gmin nor the default solver in place of KLU carried that sample through,
+and a 100 ns limit did, at about 40 % more CPU time. A rerun inside the deck does not serve,
+because signoff voids a run on the first failure's message. The code edges of the staircase are
+now 20 ns long instead of 5 ns, centred 15 ns after each dwell's start, and both samples then
+complete at 500 ns and at 250 ns. Runs of the two samples alone gave 0.3069 and 0.1656 LSB of INL
+at 500 ns, against 0.3067 LSB at 250 ns and 0.1654 LSB at 100 ns with 5 ns edges. The levels are
+read 5 ns before each edge, so the edges' length does not reach them.
