@@ -68,12 +68,11 @@ crossings: rtl layout
 	  cat build/crossings/spec/table.md; echo; \
 	  echo "Verdict: $$(tail -n 1 build/crossings.log)"; } > doc/crossings.md
 
-# dump-line buffer offset, the cell alone and its fast path with the trim held,
-# over 30 mismatch samples at tt; outside CI (under a minute). signoff prints
-# the samples' range and sigma.
+# dump-line buffer offset, the cell alone, over 30 mismatch samples at tt;
+# outside CI (about 10 s). signoff prints the samples' range and sigma.
 .PHONY: dump-offset
 dump-offset:
-	signoff sim signoff/outside_ci/dump_offset.toml dump_offset dump_offset_fast --corner tt --out build/dump_offset
+	signoff sim signoff/outside_ci/dump_offset.toml dump_offset --out build/dump_offset
 
 # model SFDR over tone and amplitude at every corner, from a fresh fit; outside
 # CI (about 5 minutes on eight cores on commit 4c3cd8a)

@@ -14,148 +14,146 @@ Vten  tens 0  0
 Rten  tens tben  200
 
 * code staircase
-* Typed out by scripts/code_pwl.py --gray --start-ns 2015 --period-ns 2000
-* --edge-ns 20: the 256 codes in Gray order from code 0, one every 2 us with
-* 20 ns edges, the first centred at 2015 ns. Each step flips one bit.
-* Explicit corners, since periodic pulse sources stopped the run at ss_cold
-* with a timestep too small just after one of their corners. With 5 ns edges
-* two mismatch samples stopped the same way in the middle of an edge.
+* Typed out by scripts/code_pwl.py --gray: the 256 codes in Gray order from
+* code 0, one every 2 us with 5 ns edges, the first at 2005 ns. Each step
+* flips one bit. Explicit corners, since periodic pulse sources stopped the
+* run at ss_cold with a timestep too small just after one of their corners.
 Vc7   s7   0  pwl(0n 0
-+ 256005n 0  256025n {vdd})
++ 256002.5n 0  256007.5n {vdd})
 Vc6   s6   0  pwl(0n 0
-+ 128005n 0  128025n {vdd}  384005n {vdd}  384025n 0)
++ 128002.5n 0  128007.5n {vdd}  384002.5n {vdd}  384007.5n 0)
 Vc5   s5   0  pwl(0n 0
-+ 64005n 0  64025n {vdd}  192005n {vdd}  192025n 0
-+ 320005n 0  320025n {vdd}  448005n {vdd}  448025n 0)
++ 64002.5n 0  64007.5n {vdd}  192002.5n {vdd}  192007.5n 0
++ 320002.5n 0  320007.5n {vdd}  448002.5n {vdd}  448007.5n 0)
 Vc4   s4   0  pwl(0n 0
-+ 32005n 0  32025n {vdd}  96005n {vdd}  96025n 0
-+ 160005n 0  160025n {vdd}  224005n {vdd}  224025n 0
-+ 288005n 0  288025n {vdd}  352005n {vdd}  352025n 0
-+ 416005n 0  416025n {vdd}  480005n {vdd}  480025n 0)
++ 32002.5n 0  32007.5n {vdd}  96002.5n {vdd}  96007.5n 0
++ 160002.5n 0  160007.5n {vdd}  224002.5n {vdd}  224007.5n 0
++ 288002.5n 0  288007.5n {vdd}  352002.5n {vdd}  352007.5n 0
++ 416002.5n 0  416007.5n {vdd}  480002.5n {vdd}  480007.5n 0)
 Vc3   s3   0  pwl(0n 0
-+ 16005n 0  16025n {vdd}  48005n {vdd}  48025n 0
-+ 80005n 0  80025n {vdd}  112005n {vdd}  112025n 0
-+ 144005n 0  144025n {vdd}  176005n {vdd}  176025n 0
-+ 208005n 0  208025n {vdd}  240005n {vdd}  240025n 0
-+ 272005n 0  272025n {vdd}  304005n {vdd}  304025n 0
-+ 336005n 0  336025n {vdd}  368005n {vdd}  368025n 0
-+ 400005n 0  400025n {vdd}  432005n {vdd}  432025n 0
-+ 464005n 0  464025n {vdd}  496005n {vdd}  496025n 0)
++ 16002.5n 0  16007.5n {vdd}  48002.5n {vdd}  48007.5n 0
++ 80002.5n 0  80007.5n {vdd}  112002.5n {vdd}  112007.5n 0
++ 144002.5n 0  144007.5n {vdd}  176002.5n {vdd}  176007.5n 0
++ 208002.5n 0  208007.5n {vdd}  240002.5n {vdd}  240007.5n 0
++ 272002.5n 0  272007.5n {vdd}  304002.5n {vdd}  304007.5n 0
++ 336002.5n 0  336007.5n {vdd}  368002.5n {vdd}  368007.5n 0
++ 400002.5n 0  400007.5n {vdd}  432002.5n {vdd}  432007.5n 0
++ 464002.5n 0  464007.5n {vdd}  496002.5n {vdd}  496007.5n 0)
 Vc2   s2   0  pwl(0n 0
-+ 8005n 0  8025n {vdd}  24005n {vdd}  24025n 0
-+ 40005n 0  40025n {vdd}  56005n {vdd}  56025n 0
-+ 72005n 0  72025n {vdd}  88005n {vdd}  88025n 0
-+ 104005n 0  104025n {vdd}  120005n {vdd}  120025n 0
-+ 136005n 0  136025n {vdd}  152005n {vdd}  152025n 0
-+ 168005n 0  168025n {vdd}  184005n {vdd}  184025n 0
-+ 200005n 0  200025n {vdd}  216005n {vdd}  216025n 0
-+ 232005n 0  232025n {vdd}  248005n {vdd}  248025n 0
-+ 264005n 0  264025n {vdd}  280005n {vdd}  280025n 0
-+ 296005n 0  296025n {vdd}  312005n {vdd}  312025n 0
-+ 328005n 0  328025n {vdd}  344005n {vdd}  344025n 0
-+ 360005n 0  360025n {vdd}  376005n {vdd}  376025n 0
-+ 392005n 0  392025n {vdd}  408005n {vdd}  408025n 0
-+ 424005n 0  424025n {vdd}  440005n {vdd}  440025n 0
-+ 456005n 0  456025n {vdd}  472005n {vdd}  472025n 0
-+ 488005n 0  488025n {vdd}  504005n {vdd}  504025n 0)
++ 8002.5n 0  8007.5n {vdd}  24002.5n {vdd}  24007.5n 0
++ 40002.5n 0  40007.5n {vdd}  56002.5n {vdd}  56007.5n 0
++ 72002.5n 0  72007.5n {vdd}  88002.5n {vdd}  88007.5n 0
++ 104002.5n 0  104007.5n {vdd}  120002.5n {vdd}  120007.5n 0
++ 136002.5n 0  136007.5n {vdd}  152002.5n {vdd}  152007.5n 0
++ 168002.5n 0  168007.5n {vdd}  184002.5n {vdd}  184007.5n 0
++ 200002.5n 0  200007.5n {vdd}  216002.5n {vdd}  216007.5n 0
++ 232002.5n 0  232007.5n {vdd}  248002.5n {vdd}  248007.5n 0
++ 264002.5n 0  264007.5n {vdd}  280002.5n {vdd}  280007.5n 0
++ 296002.5n 0  296007.5n {vdd}  312002.5n {vdd}  312007.5n 0
++ 328002.5n 0  328007.5n {vdd}  344002.5n {vdd}  344007.5n 0
++ 360002.5n 0  360007.5n {vdd}  376002.5n {vdd}  376007.5n 0
++ 392002.5n 0  392007.5n {vdd}  408002.5n {vdd}  408007.5n 0
++ 424002.5n 0  424007.5n {vdd}  440002.5n {vdd}  440007.5n 0
++ 456002.5n 0  456007.5n {vdd}  472002.5n {vdd}  472007.5n 0
++ 488002.5n 0  488007.5n {vdd}  504002.5n {vdd}  504007.5n 0)
 Vc1   s1   0  pwl(0n 0
-+ 4005n 0  4025n {vdd}  12005n {vdd}  12025n 0
-+ 20005n 0  20025n {vdd}  28005n {vdd}  28025n 0
-+ 36005n 0  36025n {vdd}  44005n {vdd}  44025n 0
-+ 52005n 0  52025n {vdd}  60005n {vdd}  60025n 0
-+ 68005n 0  68025n {vdd}  76005n {vdd}  76025n 0
-+ 84005n 0  84025n {vdd}  92005n {vdd}  92025n 0
-+ 100005n 0  100025n {vdd}  108005n {vdd}  108025n 0
-+ 116005n 0  116025n {vdd}  124005n {vdd}  124025n 0
-+ 132005n 0  132025n {vdd}  140005n {vdd}  140025n 0
-+ 148005n 0  148025n {vdd}  156005n {vdd}  156025n 0
-+ 164005n 0  164025n {vdd}  172005n {vdd}  172025n 0
-+ 180005n 0  180025n {vdd}  188005n {vdd}  188025n 0
-+ 196005n 0  196025n {vdd}  204005n {vdd}  204025n 0
-+ 212005n 0  212025n {vdd}  220005n {vdd}  220025n 0
-+ 228005n 0  228025n {vdd}  236005n {vdd}  236025n 0
-+ 244005n 0  244025n {vdd}  252005n {vdd}  252025n 0
-+ 260005n 0  260025n {vdd}  268005n {vdd}  268025n 0
-+ 276005n 0  276025n {vdd}  284005n {vdd}  284025n 0
-+ 292005n 0  292025n {vdd}  300005n {vdd}  300025n 0
-+ 308005n 0  308025n {vdd}  316005n {vdd}  316025n 0
-+ 324005n 0  324025n {vdd}  332005n {vdd}  332025n 0
-+ 340005n 0  340025n {vdd}  348005n {vdd}  348025n 0
-+ 356005n 0  356025n {vdd}  364005n {vdd}  364025n 0
-+ 372005n 0  372025n {vdd}  380005n {vdd}  380025n 0
-+ 388005n 0  388025n {vdd}  396005n {vdd}  396025n 0
-+ 404005n 0  404025n {vdd}  412005n {vdd}  412025n 0
-+ 420005n 0  420025n {vdd}  428005n {vdd}  428025n 0
-+ 436005n 0  436025n {vdd}  444005n {vdd}  444025n 0
-+ 452005n 0  452025n {vdd}  460005n {vdd}  460025n 0
-+ 468005n 0  468025n {vdd}  476005n {vdd}  476025n 0
-+ 484005n 0  484025n {vdd}  492005n {vdd}  492025n 0
-+ 500005n 0  500025n {vdd}  508005n {vdd}  508025n 0)
++ 4002.5n 0  4007.5n {vdd}  12002.5n {vdd}  12007.5n 0
++ 20002.5n 0  20007.5n {vdd}  28002.5n {vdd}  28007.5n 0
++ 36002.5n 0  36007.5n {vdd}  44002.5n {vdd}  44007.5n 0
++ 52002.5n 0  52007.5n {vdd}  60002.5n {vdd}  60007.5n 0
++ 68002.5n 0  68007.5n {vdd}  76002.5n {vdd}  76007.5n 0
++ 84002.5n 0  84007.5n {vdd}  92002.5n {vdd}  92007.5n 0
++ 100002.5n 0  100007.5n {vdd}  108002.5n {vdd}  108007.5n 0
++ 116002.5n 0  116007.5n {vdd}  124002.5n {vdd}  124007.5n 0
++ 132002.5n 0  132007.5n {vdd}  140002.5n {vdd}  140007.5n 0
++ 148002.5n 0  148007.5n {vdd}  156002.5n {vdd}  156007.5n 0
++ 164002.5n 0  164007.5n {vdd}  172002.5n {vdd}  172007.5n 0
++ 180002.5n 0  180007.5n {vdd}  188002.5n {vdd}  188007.5n 0
++ 196002.5n 0  196007.5n {vdd}  204002.5n {vdd}  204007.5n 0
++ 212002.5n 0  212007.5n {vdd}  220002.5n {vdd}  220007.5n 0
++ 228002.5n 0  228007.5n {vdd}  236002.5n {vdd}  236007.5n 0
++ 244002.5n 0  244007.5n {vdd}  252002.5n {vdd}  252007.5n 0
++ 260002.5n 0  260007.5n {vdd}  268002.5n {vdd}  268007.5n 0
++ 276002.5n 0  276007.5n {vdd}  284002.5n {vdd}  284007.5n 0
++ 292002.5n 0  292007.5n {vdd}  300002.5n {vdd}  300007.5n 0
++ 308002.5n 0  308007.5n {vdd}  316002.5n {vdd}  316007.5n 0
++ 324002.5n 0  324007.5n {vdd}  332002.5n {vdd}  332007.5n 0
++ 340002.5n 0  340007.5n {vdd}  348002.5n {vdd}  348007.5n 0
++ 356002.5n 0  356007.5n {vdd}  364002.5n {vdd}  364007.5n 0
++ 372002.5n 0  372007.5n {vdd}  380002.5n {vdd}  380007.5n 0
++ 388002.5n 0  388007.5n {vdd}  396002.5n {vdd}  396007.5n 0
++ 404002.5n 0  404007.5n {vdd}  412002.5n {vdd}  412007.5n 0
++ 420002.5n 0  420007.5n {vdd}  428002.5n {vdd}  428007.5n 0
++ 436002.5n 0  436007.5n {vdd}  444002.5n {vdd}  444007.5n 0
++ 452002.5n 0  452007.5n {vdd}  460002.5n {vdd}  460007.5n 0
++ 468002.5n 0  468007.5n {vdd}  476002.5n {vdd}  476007.5n 0
++ 484002.5n 0  484007.5n {vdd}  492002.5n {vdd}  492007.5n 0
++ 500002.5n 0  500007.5n {vdd}  508002.5n {vdd}  508007.5n 0)
 Vc0   s0   0  pwl(0n 0
-+ 2005n 0  2025n {vdd}  6005n {vdd}  6025n 0
-+ 10005n 0  10025n {vdd}  14005n {vdd}  14025n 0
-+ 18005n 0  18025n {vdd}  22005n {vdd}  22025n 0
-+ 26005n 0  26025n {vdd}  30005n {vdd}  30025n 0
-+ 34005n 0  34025n {vdd}  38005n {vdd}  38025n 0
-+ 42005n 0  42025n {vdd}  46005n {vdd}  46025n 0
-+ 50005n 0  50025n {vdd}  54005n {vdd}  54025n 0
-+ 58005n 0  58025n {vdd}  62005n {vdd}  62025n 0
-+ 66005n 0  66025n {vdd}  70005n {vdd}  70025n 0
-+ 74005n 0  74025n {vdd}  78005n {vdd}  78025n 0
-+ 82005n 0  82025n {vdd}  86005n {vdd}  86025n 0
-+ 90005n 0  90025n {vdd}  94005n {vdd}  94025n 0
-+ 98005n 0  98025n {vdd}  102005n {vdd}  102025n 0
-+ 106005n 0  106025n {vdd}  110005n {vdd}  110025n 0
-+ 114005n 0  114025n {vdd}  118005n {vdd}  118025n 0
-+ 122005n 0  122025n {vdd}  126005n {vdd}  126025n 0
-+ 130005n 0  130025n {vdd}  134005n {vdd}  134025n 0
-+ 138005n 0  138025n {vdd}  142005n {vdd}  142025n 0
-+ 146005n 0  146025n {vdd}  150005n {vdd}  150025n 0
-+ 154005n 0  154025n {vdd}  158005n {vdd}  158025n 0
-+ 162005n 0  162025n {vdd}  166005n {vdd}  166025n 0
-+ 170005n 0  170025n {vdd}  174005n {vdd}  174025n 0
-+ 178005n 0  178025n {vdd}  182005n {vdd}  182025n 0
-+ 186005n 0  186025n {vdd}  190005n {vdd}  190025n 0
-+ 194005n 0  194025n {vdd}  198005n {vdd}  198025n 0
-+ 202005n 0  202025n {vdd}  206005n {vdd}  206025n 0
-+ 210005n 0  210025n {vdd}  214005n {vdd}  214025n 0
-+ 218005n 0  218025n {vdd}  222005n {vdd}  222025n 0
-+ 226005n 0  226025n {vdd}  230005n {vdd}  230025n 0
-+ 234005n 0  234025n {vdd}  238005n {vdd}  238025n 0
-+ 242005n 0  242025n {vdd}  246005n {vdd}  246025n 0
-+ 250005n 0  250025n {vdd}  254005n {vdd}  254025n 0
-+ 258005n 0  258025n {vdd}  262005n {vdd}  262025n 0
-+ 266005n 0  266025n {vdd}  270005n {vdd}  270025n 0
-+ 274005n 0  274025n {vdd}  278005n {vdd}  278025n 0
-+ 282005n 0  282025n {vdd}  286005n {vdd}  286025n 0
-+ 290005n 0  290025n {vdd}  294005n {vdd}  294025n 0
-+ 298005n 0  298025n {vdd}  302005n {vdd}  302025n 0
-+ 306005n 0  306025n {vdd}  310005n {vdd}  310025n 0
-+ 314005n 0  314025n {vdd}  318005n {vdd}  318025n 0
-+ 322005n 0  322025n {vdd}  326005n {vdd}  326025n 0
-+ 330005n 0  330025n {vdd}  334005n {vdd}  334025n 0
-+ 338005n 0  338025n {vdd}  342005n {vdd}  342025n 0
-+ 346005n 0  346025n {vdd}  350005n {vdd}  350025n 0
-+ 354005n 0  354025n {vdd}  358005n {vdd}  358025n 0
-+ 362005n 0  362025n {vdd}  366005n {vdd}  366025n 0
-+ 370005n 0  370025n {vdd}  374005n {vdd}  374025n 0
-+ 378005n 0  378025n {vdd}  382005n {vdd}  382025n 0
-+ 386005n 0  386025n {vdd}  390005n {vdd}  390025n 0
-+ 394005n 0  394025n {vdd}  398005n {vdd}  398025n 0
-+ 402005n 0  402025n {vdd}  406005n {vdd}  406025n 0
-+ 410005n 0  410025n {vdd}  414005n {vdd}  414025n 0
-+ 418005n 0  418025n {vdd}  422005n {vdd}  422025n 0
-+ 426005n 0  426025n {vdd}  430005n {vdd}  430025n 0
-+ 434005n 0  434025n {vdd}  438005n {vdd}  438025n 0
-+ 442005n 0  442025n {vdd}  446005n {vdd}  446025n 0
-+ 450005n 0  450025n {vdd}  454005n {vdd}  454025n 0
-+ 458005n 0  458025n {vdd}  462005n {vdd}  462025n 0
-+ 466005n 0  466025n {vdd}  470005n {vdd}  470025n 0
-+ 474005n 0  474025n {vdd}  478005n {vdd}  478025n 0
-+ 482005n 0  482025n {vdd}  486005n {vdd}  486025n 0
-+ 490005n 0  490025n {vdd}  494005n {vdd}  494025n 0
-+ 498005n 0  498025n {vdd}  502005n {vdd}  502025n 0
-+ 506005n 0  506025n {vdd}  510005n {vdd}  510025n 0)
++ 2002.5n 0  2007.5n {vdd}  6002.5n {vdd}  6007.5n 0
++ 10002.5n 0  10007.5n {vdd}  14002.5n {vdd}  14007.5n 0
++ 18002.5n 0  18007.5n {vdd}  22002.5n {vdd}  22007.5n 0
++ 26002.5n 0  26007.5n {vdd}  30002.5n {vdd}  30007.5n 0
++ 34002.5n 0  34007.5n {vdd}  38002.5n {vdd}  38007.5n 0
++ 42002.5n 0  42007.5n {vdd}  46002.5n {vdd}  46007.5n 0
++ 50002.5n 0  50007.5n {vdd}  54002.5n {vdd}  54007.5n 0
++ 58002.5n 0  58007.5n {vdd}  62002.5n {vdd}  62007.5n 0
++ 66002.5n 0  66007.5n {vdd}  70002.5n {vdd}  70007.5n 0
++ 74002.5n 0  74007.5n {vdd}  78002.5n {vdd}  78007.5n 0
++ 82002.5n 0  82007.5n {vdd}  86002.5n {vdd}  86007.5n 0
++ 90002.5n 0  90007.5n {vdd}  94002.5n {vdd}  94007.5n 0
++ 98002.5n 0  98007.5n {vdd}  102002.5n {vdd}  102007.5n 0
++ 106002.5n 0  106007.5n {vdd}  110002.5n {vdd}  110007.5n 0
++ 114002.5n 0  114007.5n {vdd}  118002.5n {vdd}  118007.5n 0
++ 122002.5n 0  122007.5n {vdd}  126002.5n {vdd}  126007.5n 0
++ 130002.5n 0  130007.5n {vdd}  134002.5n {vdd}  134007.5n 0
++ 138002.5n 0  138007.5n {vdd}  142002.5n {vdd}  142007.5n 0
++ 146002.5n 0  146007.5n {vdd}  150002.5n {vdd}  150007.5n 0
++ 154002.5n 0  154007.5n {vdd}  158002.5n {vdd}  158007.5n 0
++ 162002.5n 0  162007.5n {vdd}  166002.5n {vdd}  166007.5n 0
++ 170002.5n 0  170007.5n {vdd}  174002.5n {vdd}  174007.5n 0
++ 178002.5n 0  178007.5n {vdd}  182002.5n {vdd}  182007.5n 0
++ 186002.5n 0  186007.5n {vdd}  190002.5n {vdd}  190007.5n 0
++ 194002.5n 0  194007.5n {vdd}  198002.5n {vdd}  198007.5n 0
++ 202002.5n 0  202007.5n {vdd}  206002.5n {vdd}  206007.5n 0
++ 210002.5n 0  210007.5n {vdd}  214002.5n {vdd}  214007.5n 0
++ 218002.5n 0  218007.5n {vdd}  222002.5n {vdd}  222007.5n 0
++ 226002.5n 0  226007.5n {vdd}  230002.5n {vdd}  230007.5n 0
++ 234002.5n 0  234007.5n {vdd}  238002.5n {vdd}  238007.5n 0
++ 242002.5n 0  242007.5n {vdd}  246002.5n {vdd}  246007.5n 0
++ 250002.5n 0  250007.5n {vdd}  254002.5n {vdd}  254007.5n 0
++ 258002.5n 0  258007.5n {vdd}  262002.5n {vdd}  262007.5n 0
++ 266002.5n 0  266007.5n {vdd}  270002.5n {vdd}  270007.5n 0
++ 274002.5n 0  274007.5n {vdd}  278002.5n {vdd}  278007.5n 0
++ 282002.5n 0  282007.5n {vdd}  286002.5n {vdd}  286007.5n 0
++ 290002.5n 0  290007.5n {vdd}  294002.5n {vdd}  294007.5n 0
++ 298002.5n 0  298007.5n {vdd}  302002.5n {vdd}  302007.5n 0
++ 306002.5n 0  306007.5n {vdd}  310002.5n {vdd}  310007.5n 0
++ 314002.5n 0  314007.5n {vdd}  318002.5n {vdd}  318007.5n 0
++ 322002.5n 0  322007.5n {vdd}  326002.5n {vdd}  326007.5n 0
++ 330002.5n 0  330007.5n {vdd}  334002.5n {vdd}  334007.5n 0
++ 338002.5n 0  338007.5n {vdd}  342002.5n {vdd}  342007.5n 0
++ 346002.5n 0  346007.5n {vdd}  350002.5n {vdd}  350007.5n 0
++ 354002.5n 0  354007.5n {vdd}  358002.5n {vdd}  358007.5n 0
++ 362002.5n 0  362007.5n {vdd}  366002.5n {vdd}  366007.5n 0
++ 370002.5n 0  370007.5n {vdd}  374002.5n {vdd}  374007.5n 0
++ 378002.5n 0  378007.5n {vdd}  382002.5n {vdd}  382007.5n 0
++ 386002.5n 0  386007.5n {vdd}  390002.5n {vdd}  390007.5n 0
++ 394002.5n 0  394007.5n {vdd}  398002.5n {vdd}  398007.5n 0
++ 402002.5n 0  402007.5n {vdd}  406002.5n {vdd}  406007.5n 0
++ 410002.5n 0  410007.5n {vdd}  414002.5n {vdd}  414007.5n 0
++ 418002.5n 0  418007.5n {vdd}  422002.5n {vdd}  422007.5n 0
++ 426002.5n 0  426007.5n {vdd}  430002.5n {vdd}  430007.5n 0
++ 434002.5n 0  434007.5n {vdd}  438002.5n {vdd}  438007.5n 0
++ 442002.5n 0  442007.5n {vdd}  446002.5n {vdd}  446007.5n 0
++ 450002.5n 0  450007.5n {vdd}  454002.5n {vdd}  454007.5n 0
++ 458002.5n 0  458007.5n {vdd}  462002.5n {vdd}  462007.5n 0
++ 466002.5n 0  466007.5n {vdd}  470002.5n {vdd}  470007.5n 0
++ 474002.5n 0  474007.5n {vdd}  478002.5n {vdd}  478007.5n 0
++ 482002.5n 0  482007.5n {vdd}  486002.5n {vdd}  486007.5n 0
++ 490002.5n 0  490007.5n {vdd}  494002.5n {vdd}  494007.5n 0
++ 498002.5n 0  498007.5n {vdd}  502002.5n {vdd}  502007.5n 0
++ 506002.5n 0  506007.5n {vdd}  510002.5n {vdd}  510007.5n 0)
 R7    s7   c7  200
 R6    s6   c6  200
 R5    s5   c5  200
@@ -186,7 +184,7 @@ let reached = time[length(time) - 1]
 set reached = "$&reached"
 
 * level at the end of each dwell
-* The tran step is the dwell, so point k of the linearized plot lies 5 ns
+* The tran step is the dwell, so point k of the linearized plot lies 2.5 ns
 * before the edge that ends sweep point k-1.
 linearize v(out) v(xdut.sum) v(xdut.dump)
 let last   = length(time) - 1

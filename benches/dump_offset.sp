@@ -21,11 +21,11 @@ Ild   dump 0  40u
 * code
 Vhi   hi   0  {vdd}
 Vlo   lo   0  0
-Xdump sum dump dump trim trim iref
+Xdump sum dump dump iref
 +     lo lo lo lo lo lo lo lo
 +     hi hi hi hi hi hi hi hi
 +     hi hi hi hi hi hi hi hi
-+     lo lo lo lo lo lo lo lo ibias pb vg vdd 0  ir_dump
++     lo lo lo lo lo lo lo lo ibias pb vdd 0  ir_dump
 
 .control
 set num_threads=1

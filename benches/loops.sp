@@ -1,10 +1,10 @@
 ir_core loop gains by Tian's method
 *------------------------------------------------------------------------------
-* loops.sp   V-I, I-V, dump-line and trim phase margins at codes 0, 128, 255
+* loops.sp   V-I, I-V and dump-line phase margins at codes 0, 128, 255
 *------------------------------------------------------------------------------
 .include $ROOT/spice/ir_core.spice
 .param msb=0 lsbs=0 ten=0
-.param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0 atr=0 btr=0
+.param avi=0 bvi=0 aiv=0 biv=0 adp=0 bdp=0
 
 * supplies, references and solver
 .include $ROOT/benches/front.inc
@@ -25,7 +25,7 @@ R0    s6   c0  200
 
 * core, opened at the three sense inputs
 Xdut  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus
-+     sr vif sum ivn dump dps trim tsn vdd 0  ir_core_open
++     sr vif sum ivn dump dps vdd 0  ir_core_open
 
 * probes
 Vpvi  sr   vif  dc 0  ac {avi}
@@ -34,8 +34,6 @@ Vpiv  sum  ivn  dc 0  ac {aiv}
 Ipiv  0    sum  dc 0  ac {biv}
 Vpdp  dump dps  dc 0  ac {adp}
 Ipdp  0    dump dc 0  ac {bdp}
-Vptr  trim tsn  dc 0  ac {atr}
-Iptr  0    trim dc 0  ac {btr}
 
 * loads
 Cout  out  0  2p
@@ -47,7 +45,6 @@ set num_threads=1
 set pm0 = 999
 set pm1 = 999
 set pm2 = 999
-set pm3 = 999
 set bad = 0
 
 foreach code 0 128 255
@@ -66,7 +63,7 @@ foreach code 0 128 255
       alterparam lsbs = 1
     end
 
-    foreach loop 0 1 2 3
+    foreach loop 0 1 2
       * names of the probe and its nodes
       if $loop eq 0
         set name = vi
@@ -83,25 +80,12 @@ foreach code 0 128 255
         set xn = dump
         set yn = dps
       end
-      if $loop eq 3
-        set name = tr
-        set xn = trim
-        set yn = tsn
-      end
-
-      * least low-frequency gain
-      * The trim loop's DC gain is the precise OTA's times the trim ratio,
-      * only about 13 dB at ff_hot, so it is held to 6 dB.
-      let gfloor = 20
-      if $loop eq 3
-        let gfloor = 6
-      end
 
       * voltage injection
       alterparam a$name = 1
       alterparam b$name = 0
       reset
-      ac dec 20 10 1g
+      ac dec 20 1k 1g
       let tv = -v($xn) / v($yn)
       set first = $curplot
 
@@ -109,7 +93,7 @@ foreach code 0 128 255
       alterparam a$name = 0
       alterparam b$name = 1
       reset
-      ac dec 20 10 1g
+      ac dec 20 1k 1g
       alterparam b$name = 0
       let ip = i(vp$name)
       let ti = (1 + ip) / ip
@@ -125,10 +109,10 @@ foreach code 0 128 255
       let phc = 999
       let pm = -999
       meas ac fc when gdb=0 fall=1
-      if (fc gt 0) and (gdb[0] gt gfloor)
+      if (fc gt 0) and (gdb[0] gt 20)
         meas ac phc find phd when gdb=0 fall=1
       end
-      if (fc gt 0) and (gdb[0] gt gfloor) and (phc lt 999)
+      if (fc gt 0) and (gdb[0] gt 20) and (phc lt 999)
         let pm = 180 + phc
         echo "loop $name code $code bus $bus: crossover $&fc Hz, margin $&pm deg"
         if $loop eq 0
@@ -146,11 +130,6 @@ foreach code 0 128 255
             set pm2 = "$&pm"
           end
         end
-        if $loop eq 3
-          if pm lt $pm3
-            set pm3 = "$&pm"
-          end
-        end
       else
         echo "loops_error: loop $name code $code bus $bus has no unity-gain crossing or phase"
         set bad = 1
@@ -164,7 +143,6 @@ if $bad eq 0
   echo "vi_pm_deg = $pm0"
   echo "iv_pm_deg = $pm1"
   echo "dump_pm_deg = $pm2"
-  echo "trim_pm_deg = $pm3"
 end
 .endc
 .end

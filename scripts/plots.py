@@ -199,32 +199,25 @@ def step(runs, doc):
 def wake(runs, doc):
     plt = pyplot()
     folder = run_folder(runs, "wake", "tt")
-    short_t, short_v = read_columns(folder / "wake_out.txt", 2)
-    pod_t, pod_v = read_columns(folder / "wake_pod_out.txt", 2)
-    figures = read_figures(folder / "run.log", ["wake_short_us", "wake_pod_us", "hold_pod_us"])
+    times, vout = read_columns(folder / "wake_out.txt", 2)
+    wake_us = read_figures(folder / "run.log", ["wake_us"])["wake_us"]
 
-    # midscale before the short power-down, as the bench reads it
+    # midscale before power-down, as the bench reads it
     lsb = WAKE_LSB_V
-    midscale = window_mean(short_t, short_v, 1.9e-6, 1.99e-6)
-    release = 7.0
-    hold = release + figures["hold_pod_us"]
+    midscale = window_mean(times, vout, 1.9e-6, 1.99e-6)
+    micro = [time * 1e6 for time in times]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
-    for times, values, colour, name in ((short_t, short_v, "C0", "after a short power-down"),
-                                        (pod_t, pod_v, "C1", "from the power-down state")):
-        micro = [time * 1e6 for time in times]
-        left.plot(micro, values, color=colour, label=name)
-        after = [(time - release, (value - midscale) / lsb) for time, value in zip(micro, values)
-                 if release - 0.1 < time]
-        right.plot([time for time, _ in after], [error for _, error in after], color=colour, label=name)
-    left.axvspan(2.0, release, color="0.85", label="pd high (from 0 us in the second start)")
-    left.axvline(hold, color="C3", linestyle=":", label="trim hold ends")
+    left.plot(micro, vout, color="C0")
+    left.axvspan(2.0, 7.0, color="0.85", label="pd high")
     left.set(xlabel="time (us)", ylabel="out (V)", title="code 128, power-down and release, tt",
-             xlim=(0, max(short_t[-1], pod_t[-1]) * 1e6))
+             xlim=(0, 11))
     left.legend(loc="upper right", fontsize=6.5)
+    after = [(time, value) for time, value in zip(micro, vout) if 6.9 < time < 11]
+    right.plot([time - 7.0 for time, _ in after], [(value - midscale) / lsb for _, value in after],
+               color="C0")
     right.axhspan(-0.5, 0.5, color="C2", alpha=0.2, label="0.5 LSB band")
-    right.axvline(figures["wake_pod_us"], color="C3", linestyle="--",
-                  label=f"within the band at {figures['wake_short_us']:.2f} and {figures['wake_pod_us']:.2f} us")
+    right.axvline(wake_us, color="C3", linestyle="--", label=f"within the band at {wake_us:.2f} us")
     right.set(xlabel="time from pd release (us)", ylabel="out - midscale (LSB)", ylim=(-4, 4),
               xlim=(-0.1, 4), title="wake-up")
     right.legend(loc="lower right", fontsize=6.5)

@@ -2,11 +2,10 @@
 * ir_core.spice   INTRA-RUNG DAC, transistor-level top
 *------------------------------------------------------------------------------
 * ir_core_open is the DAC with each loop's sense input on a pin of its own
-* (vif for the V-I loop, ivn for the I-V loop, dps for the dump loop, tsn for
-* the trim loop), so the loops bench can open them; ir_core ties each to the
-* node it senses.
+* (vif for the V-I loop, ivn for the I-V loop, dps for the dump loop), so the
+* loops bench can open them; ir_core ties each to the node it senses.
 .subckt ir_core_open c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus
-+ sr vif sum ivn dump dps trim tsn vdd vss
++ sr vif sum ivn dump dps vdd vss
 
 * bias and taps
 * The ibias pin is the input diode's node, which every nMOS mirror copies.
@@ -27,11 +26,11 @@ Xlad   sum dump root vg vss
 
 * I-V converter and dump-line buffer
 Xiv    ivn sum vtap35 out ibias pb vdd vss  ir_iv
-Xdump  sum dps dump trim tsn iref
+Xdump  sum dps dump iref
 +      sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 +      swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 +      swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 ibias pb vg vdd vss  ir_dump
++      swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 ibias pb vdd vss  ir_dump
 
 * test bus
 Xtbus  out tbus tben vdd vss  ir_tbus
@@ -93,5 +92,5 @@ Cw_swbn0 swbn0 vss  20f
 *------------------------------------------------------------------------------
 .subckt ir_core c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus vdd vss
 Xcore  c7 c6 c5 c4 c3 c2 c1 c0 pd tben ibias vref out tbus
-+      sr sr sum sum dump dump trim trim vdd vss  ir_core_open
++      sr sr sum sum dump dump vdd vss  ir_core_open
 .ends ir_core

@@ -1,127 +1,46 @@
 *------------------------------------------------------------------------------
 * ir_dump.spice   dump-line buffer and feed-forward bank
 *------------------------------------------------------------------------------
-.subckt ir_dump sum dsense dump trim tsense iref
+.subckt ir_dump sum dsense dump iref
 + sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0
 + swb7 swb6 swb5 swb4 swb3 swb2 swb1 swb0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vg vdd vss
-* dsense is the fast amplifier's line input and tsense its trim input; the
-* top level ties them to dump and trim, and the loop bench opens them. iref is
-* the bank reference, an eighth of the V-I converter's current.
++ swbn7 swbn6 swbn5 swbn4 swbn3 swbn2 swbn1 swbn0 nb pb vdd vss
+* dsense is the OTA's sense input, tied to dump at the top level; the loop
+* bench opens the loop there. iref is the bank reference, an eighth of the
+* V-I converter's current, drawn out of the diode here.
 
-*------------------------------------------------------------------------------
-* fast amplifier and sink
-*------------------------------------------------------------------------------
-* tails, 30 uA and 6 uA
-XMTA  ta    pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=3
-XMTB  tb    pb     vdd   vdd   sg13_lv_pmos  w=2.4u l=2u
-
-* line pair
-* 160 um2 a side in weak inversion. The wake row leans on this pair and the
-* mirror below, since their offset is all the line sees during the hold.
-XMA1  df    dsense ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
-XMA2  y     sum    ta    ta    sg13_lv_pmos  w=20u  l=2u   m=4
-
-* trim pair
-* About a fifth of the line pair's transconductance, so the trim's range on
-* the line is a few mV. The precise OTA's gain is only about 200, and at a
-* tenth the fast path's offset reached the line divided by about 20, too
-* little for the cell's 0.05 mV.
-XMB1  df    m      tb    tb    sg13_lv_pmos  w=10u  l=2u
-XMB2  y     tsense tb    tb    sg13_lv_pmos  w=10u  l=2u
-
-* mirror load
-* The sink's own unit and current density (18 uA on 50u against 80 uA on
-* 240u), so y rests at the sink's gate voltage. The length is for offset and
-* is bound by the sink's gate load on y: 4u left the dump loop short of
-* margin at ff_hot.
-XMF1  df    df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
-XMF2  y     df     vss   vss   sg13_lv_nmos  w=50u   l=3u   ng=2
-
-* sink and source, 80 uA
-XMN   dump  y      vss   vss   sg13_lv_nmos  w=240u   l=3u   ng=12
-XMP   dump  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=8
-
-* compensation
-* 4 pF with 6 kOhm gives 62 degrees at ff_hot, code 0, near 7 MHz.
-XCF   y     cf     cap_cmim  w=52u  l=52u
-XRF   cf    dump   vss   rppd  w=1u   l=24u
-
-*------------------------------------------------------------------------------
-* precise OTA
-*------------------------------------------------------------------------------
-* tail, 20 uA
-* More current would shorten the wake, but at ff_hot the mirror's diode then
-* rises to 0.56 V and leaves the pair in triode.
-XMT   tail  pb     vdd   vdd   sg13_lv_pmos  w=4u   l=2u   m=2
-
-* gate resistors
-* 12 kOhm against the pair's 35 pF keeps its gates off both lines at the I-V
-* and fast loops' crossovers and puts their pole near 0.3 MHz, about four
-* times the trim loop's crossover.
-XRI1  sx     gs    vss   rppd  w=0.5u  l=24u
-XRI2  dsense gd    vss   rppd  w=0.5u  l=24u
-
-* gate steering during the hold
-* While the tail climbs after release it drags the pair's gates with it, and
-* the 35 pF of each half then pulls up to 16 uA out of the line it sits on.
-* Into sum that moved the output by 100 mV for a microsecond, so during the
-* hold sum is cut off and both gates sit on the dump line, whose fast loop
-* absorbs the charge. The switches are small because their channel charge
-* reaches sum when the hold ends.
-XSS   sum    h2    sx    vss   sg13_lv_nmos  w=0.5u  l=0.13u
-XSG   gs     hold  dump  vss   sg13_lv_nmos  w=1u    l=0.13u
+* OTA tail, 20 uA
+XMT  tail pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=2
 
 * input pair
-* 8000 um2 a side. l=8u rather than 4u keeps 0.12 V across the pair at
-* ff_hot, where the mirror's diode sits at 0.48 V.
-XM1   m     gs     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
-XM2   trim  gd     tail  tail  sg13_lv_pmos  w=5u   l=8u   m=200
+* 2000 um2 a side for offset. The n-well is tied to the common source, so
+* sum sees only part of the gate capacitance.
+XM1  m    dsense tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
+XM2  o    sum    tail tail  sg13_lv_pmos  w=10u  l=4u    m=50
 
 * mirror load
-XM3   m     m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
-XM4   trim  m      vss   vss   sg13_lv_nmos  w=48u  l=96u  ng=6
+* Long for offset, and square for a diode voltage near 0.39 V, which leaves
+* the pair about 0.2 V at ff_hot. A longer mirror puts its pole under the
+* loop's crossover.
+XM3  m    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
+XM4  o    m      vss  vss   sg13_lv_nmos  w=16u  l=16u
 
-* trim integrator
-* With the leakage dummy it holds 57 pF, near the mirror node's 74 pF, so the
-* mirror's doublet seen at o less m nearly cancels; the trim loop crosses over
-* at 60 to 80 kHz.
-XCO   trim  vss    cap_cmim  w=116u l=116u
+* output stage
+* The sink works against a 140 uA PMOS source. With the bank it carries the
+* same current at every code, so the OTA output sits near one voltage, which
+* must be the mirror's diode voltage: the OTA's gain is 100 to 130, so every
+* mV between them is about 0.01 mV of line offset. Eighteen 8u/8u units put
+* the sink's gate within 10 mV of the mirror's at every corner with 1.08 mS
+* at ff, 85 C; units of the mirror's own size load o too heavily.
+XMN  dump o      vss  vss   sg13_lv_nmos  w=8u   l=8u    m=18
+XMP  dump pb     vdd  vdd   sg13_lv_pmos  w=4u   l=2u    m=14
 
-* leakage dummy
-* Matches the mirror's gate tunnelling on m, as in the built OTA.
-XMD   vss   trim   vss   vss   sg13_lv_nmos  w=57u  l=57u  ng=6
-
-*------------------------------------------------------------------------------
-* trim hold
-*------------------------------------------------------------------------------
-* switch
-* Closed in power-down and through the hold, so o starts at m and the line
-* holds the fast path's own offset while the precise path wakes. It is wide
-* because m and trim charge from the pair at different rates after release,
-* and a 1u/0.5u switch let them part by 10 mV, 2 mV on the line.
-XMS   trim  hold   m     vss   sg13_lv_nmos  w=8u   l=0.13u
-
-* power-down inverse of vg
-XPV   pdn   vg     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
-XNV   pdn   vg     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
-
-* timing capacitor, its source and reset
-* About 0.25 uA into 6.3 pF trips near half the supply 10 to 12 us after
-* release, after the precise path has settled at its slowest corner.
-XMH   th    pb     vdd   vdd   sg13_lv_pmos  w=1u   l=20u
-XCH   th    vss    cap_cmim  w=65u   l=65u
-XMR   th    pdn    vss   vss   sg13_lv_nmos  w=1u   l=0.5u
-
-* switch gate
-* The first inverter is long, to limit its crowbar current on the slow ramp.
-XPH1  h1    th     vdd   vdd   sg13_lv_pmos  w=0.5u l=2u
-XNH1  h1    th     vss   vss   sg13_lv_nmos  w=0.5u l=2u
-XPH2  h2    h1     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
-XNH2  h2    h1     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
-XPH3  hold  h2     vdd   vdd   sg13_lv_pmos  w=1u   l=0.13u
-XNH3  hold  h2     vss   vss   sg13_lv_nmos  w=0.5u l=0.13u
+* compensation
+* The bank leaves only a small residual step, so the loop crosses over near
+* 1.8 MHz.
+XCC  o    cz     cap_cmim   w=110u l=110u
+XRZ  cz   dump   vss  rppd  w=1u   l=14u
 
 *------------------------------------------------------------------------------
 * feed-forward bank

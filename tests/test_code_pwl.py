@@ -45,7 +45,7 @@ def test_gray_order_flips_one_bit_a_step():
 
 def test_dc_bench_holds_generated_sources():
     generated = subprocess.run([sys.executable, str(ROOT / "scripts" / "code_pwl.py"), "--gray",
-                                "--start-ns", "2015", "--period-ns", "2000", "--edge-ns", "20"],
+                                "--start-ns", "2005", "--period-ns", "2000", "--edge-ns", "5"],
                                check=True, capture_output=True, text=True).stdout
     bench = (ROOT / "benches" / "dc.sp").read_text()
     assert generated.strip() in bench
