@@ -101,7 +101,7 @@ The other targets are listed below. None of them runs in CI.
 | make flow        | the controller through the stock ORFS flow, with its violations and slack      |
 | make crossings   | every block's shortest bench at the range crossings, into doc/crossings.md    |
 | make sfdr-sweep  | fits the model at the five corners and sweeps its SFDR into doc/sfdr_sweep.md |
-| make dump-offset | the dump buffer alone: its offset over 30 mismatch samples at tt, and nominal at the five corners with `--samples 0`; the dump_offset_fast bench gives the fast path alone, with the trim held |
+| make dump-offset | the dump buffer alone: its offset over 30 mismatch samples at tt, and nominal at three corners with `--samples 0` |
 | make plots       | the datasheet's PNGs; installs matplotlib from PyPI into build/venv            |
 
 The results table above is rewritten by `scripts/results_table.py --run "WORDS"` from the

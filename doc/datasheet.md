@@ -53,32 +53,30 @@ is routed to the output line loses a nearly fixed share of it. Two units with th
 a replica, held near the ladder's channel potential by a pMOS with its gate at vss, and one copy a
 leg, sized to that bit's loss, draws the loss from the line that the leg is on.
 
-The dump buffer has two paths. A fast amplifier, whose 20u/2u line pair on a 30 uA tail compares
-the two lines, drives an nMOS sink (240u/3u, 80 uA) on the dump line against a fixed PMOS source,
-and its mirror is made of the sink's own unit at the sink's current density, so its output rests at
-the sink's gate voltage at every corner. The dump loop crosses over at 5 to 21 MHz. A feed-forward
-bank of PMOS sources, an eighth of full scale copied from the V-I converter's current and
-binary-weighted, feeds each leg's share into the dump line while that leg is on it, so the sink
-carries the same current at every code and a code change does not step the loop. The bank's halves
-follow the legs through the drivers' overlap, steered by complements of the switch signals that
-each driver makes with a transmission gate and an inverter after its nor gates, so their edges stay
-within 0.2 ns of the switches' (design note 25). A half that is off the line goes to a spill diode.
-
-The precise path is a five-transistor OTA with an 8000 um2 PMOS pair behind 12.5 kOhm and a
-48u/96u nMOS mirror. Its output integrates the remaining line offset on 20 pF and steers the fast
-amplifier's balance through a trim pair of about a fifth of the line pair's transconductance, which
-compares that output with the OTA's own diode node. The fast path's offset (0.83 mV sigma) is
-therefore divided by the trim loop's gain, and the line offset is the precise OTA's own, 0.05 mV
-sigma for the cell alone. The trim loop crosses over at 53 to 78 kHz.
+The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
+driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, 1.08 mS at ff, 85 C in
+the diode run of design note 21) against a fixed PMOS source. A feed-forward bank of PMOS
+sources, an eighth of full scale copied from the V-I converter's current and binary-weighted,
+feeds each leg's share into the dump line while that leg is on it, so the sink carries the same
+current at every code and a code change does not step the loop. The bank's halves follow the legs
+through the drivers' overlap, steered by complements of the switch signals that each driver makes
+with a transmission gate and an inverter after its nor gates, so their edges stay within 0.2 ns of
+the switches' (design note 25). A half that is off the line goes to a spill diode.
 
 The specification describes the buffer as a five-transistor OTA driving a PMOS source device in
-unity feedback. Here the five-transistor OTA is the buffer's precision core and does not drive the
-line. Driving a PMOS source directly, its output would have to sit at that device's gate voltage,
-0.2 to 0.5 V from its own mirror's diode voltage over the corners, about 1 mV of systematic line
-offset for every 0.1 V against the 0.2 mV limit, and at ff_hot beyond its output range. Driving the
-line through its own sink, the mirror that its offset needs held the dump loop near 2 MHz and
-settling at 220 ns (design notes 21 and 27). The fast path gives the loop its speed, and the OTA
-only trims it.
+unity feedback. In that form the OTA output must sit at the PMOS gate voltage, 0.2 to 0.5 V away
+from the OTA mirror's diode voltage over the corners and supplies, which costs about 1 mV of
+systematic line offset for every 0.1 V against the 0.2 mV limit, and at ff_hot that gate voltage
+is beyond the OTA's output range. The built buffer therefore drives an nMOS sink sized so that its
+gate sits within about 10 mV of the mirror's diode voltage over the corners (a run of the two
+devices alone, design note 21), and the PMOS source
+supplies a fixed current. The sink is not made of the mirror's own 16u/16u units, whose gate area
+on the OTA output would cost 25 degrees of the dump loop's margin in a trial; the remaining
+difference gives up to 0.11 mV of systematic line offset (ss_cold, in `make test` on commit
+f2e0353). Two rebuilt buffers that part the loop's speed from the OTA's mirror settled well inside
+200 ns but failed the wake-up, and a third, which holds its trim at zero while the precise path
+wakes, met settling, the least-drop INL and the wake-up but left the dc staircase unable to
+complete on every run, so the built one stays (design notes 27 and 31).
 
 ### 3.2 Power-down
 
@@ -86,18 +84,6 @@ With pd high the bias lines go to their rails, which turns every mirror off, the
 is cut at its foot, and the gate rail vg of the ladder and its drivers is grounded. The ibias source
 must be off while pd is high, and the pin is held at vss. Supply, ibias and vref currents all count
 in the sleep figure.
-
-While pd is high, and for a hold after its release, a switch ties the precise OTA's output to its
-diode node, so the trim adds nothing and the line holds the fast path's own offset while the
-precise path's large nodes recharge. A one-shot on the gate rail, a small current from the bias
-line into 6.3 pF, ends the hold 9.9 to 12.2 us after release, and the trim loop then moves the line
-to the precise offset with a time constant of 2 to 3 us. The output is within 0.5 LSB of midscale
-about 1 us after release (section 10), but the static linearity of section 10 holds only from
-about 25 us after release, which is the hold's end plus five of the trim loop's time constants, an
-estimate from those figures. Until then the lines part by the fast path's offset, 0.83 mV sigma,
-and every millivolt of it costs about 2 LSB of INL at the typical ladder drop. A part whose fast
-path is more than about 0.71 mV off wakes to 0.5 LSB only when the trim takes over, 10.6 to 11.7 us
-after release in three of 8 mismatch samples at tt (wake_mismatch, open).
 
 ### 3.3 Test mode
 
@@ -119,7 +105,7 @@ The cells are listed below, each in spice/.
 | ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
 | ir_drivers | eight make-before-break driver pairs on vg, with matched complements for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
-| ir_dump    | fast amplifier on a Miller-compensated nMOS sink against an 80 uA PMOS source, 5T precise OTA (20 uA, 8000 um2 inputs, 48u/96u mirror) trimming it through a held integrator, feed-forward bank |
+| ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs and a 16u/16u mirror, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
 | ir_tbus    | transmission gate and 2 kOhm isolation resistor |
 | ir_ctrl    | test controller, SystemVerilog, run through d_cosim with the kit's sg13g2_buf_2 outputs |
 
@@ -184,24 +170,6 @@ The model's spectrum for the SFDR row at tt is shown below (section 6).
 
 ![Model spectrum](spectrum.png)
 
-### 5.5 Supply current
-
-The supply current at tt is set out below by block, from the currents that the netlists set. The
-ladder's 40 uA is drawn through the I-V output stage and the bank, so it has no row of its own.
-The supply bench measures 572.4 uA at tt (the worst of codes 0, 128 and 255), in `make signoff` on
-commit 59f0714, against the specification's 600 uA and the 585 uA that keeps 2.5 % of margin.
-
-| Block                                          | Current  |
-|------------------------------------------------|----------|
-| I-V op-amp (tail, output stage, line)          | 330 uA   |
-| dump buffer's PMOS source and sink             | 80 uA    |
-| dump buffer's fast line pair and trim pair     | 36 uA    |
-| dump buffer's precise OTA tail                 | 20 uA    |
-| V-I op-amp, cascode biases, pb line            | 60 uA    |
-| bank and its reference                         | 45 uA    |
-| one-shot of the trim hold                      | 0.25 uA  |
-| total set by the netlists                      | 571 uA   |
-
 ## 6. Real-number model
 
 model/ir_model.sv is a real-number SystemVerilog model of the DAC for system simulation. After a
@@ -258,28 +226,31 @@ release is taken from that same waveform, so the two wake figures check the tabl
 rather than a fit. The bench therefore also prints the model's distance from the other start of
 the wake bench, the release from the power-down operating point.
 
-The fitted parameters and the model's figures at each corner are listed below, from the model
-bench in `make signoff` on commit 59f0714.
+The fitted parameters and the model's figures at each corner are listed below, from model bench
+runs on commit 8faf0eb (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
 
 | Corner       | tau (ns) | damping | delay (ns) | pd_v (V) | LSB (mV) | fit rms (LSB) | sfdr_dbc | match_lsb | pod release after wake (LSB) |
 |--------------|----------|---------|------------|----------|----------|---------------|----------|-----------|------------------------------|
-| tt           | 12.77    | 0.902   | 0.00       | 0.0203   | 1.945    | 2.53          | 66.64    | 0.115     | 0.23                         |
-| ss_cold      | 13.23    | 1.014   | 0.00       | 0.2225   | 1.929    | 2.24          | 66.64    |           | 0.57                         |
-| ss_cold_rlow | 11.74    | 0.957   | 0.00       | 0.2142   | 1.925    | 2.12          | 66.62    |           | 0.55                         |
-| ss_hot_rlow  | 13.16    | 0.902   | 0.04       | 0.1097   | 1.908    | 2.35          | 66.63    |           | 0.26                         |
-| ff_hot       | 12.28    | 0.809   | 0.00       | -0.0004  | 1.970    | 2.78          | 66.53    |           | 0.17                         |
+| tt           | 14.00    | 0.833   | 0.00       | -0.0226  | 1.945    | 2.66          | 66.66    | 0.191     | 0.10                         |
+| ss_cold      | 14.72    | 0.920   | 0.00       | 0.0365   | 1.928    | 2.51          | 66.77    |           | 0.33                         |
+| ss_cold_rlow | 12.97    | 0.875   | 0.00       | 0.0408   | 1.925    | 2.41          | 66.49    |           | 0.29                         |
+| ss_hot_rlow  | 14.19    | 0.832   | 0.43       | 0.0362   | 1.908    | 2.52          | 66.65    |           | 0.11                         |
+| ff_hot       | 13.19    | 0.754   | 0.06       | 0.0001   | 1.970    | 2.80          | 66.55    |           | 0.09                         |
 
 wake_dead is 0 at every corner, because the output leaves its power-down level within 5 ns of the
-release, and wake_track_lsb and wake_after_lsb print 0.000 (0.001 at ss_cold_rlow). The last column
-is the model's distance from the wake bench's release from the power-down operating point, from
-the wake time on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 21.03, 7.36, 1.34 and
-0.33 LSB, against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9 on
-the earlier buffer, whose match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
+release, and wake_track_lsb and wake_after_lsb print 0.000. The last column is the model's
+distance from the wake bench's release from the power-down operating point, from the wake time
+on. At tt the tx run gave track_25ns_lsb to track_150ns_lsb of 19.97, 8.74, 1.49 and 0.87 LSB,
+against 25.3, 35.2, 13.0 and 2.2 LSB for the single time constant of commit 6634cc9, whose
+match_lsb was 0.258 LSB and wake_after_lsb 0.94 LSB.
 
-Within the first 50 ns the transistors slew, and the major-carry steps between 127 and 128 glitch
-by up to about 20 LSB, which a linear model does not hold. The release from the power-down
-operating point rings differently from the one the shape was taken from, and differs from the
-model by up to 36 LSB at tt before the wake time.
+The residue at 150 ns has both signs. Steps down to code 0 (128 to 0, 55 to 0) are 0.6 to 0.9 LSB
+above the model, and steps from high codes down to mid codes (247 to 85, 200 to 55) are 0.6 LSB
+below it, so no single linear response holds both within 0.5 LSB. Within the first 50 ns the
+transistors slew, and the major-carry steps between 127 and 128 glitch by up to 19 LSB, which a
+linear model does not hold. The release from the power-down operating point rings differently from
+the one the shape was taken from, and differs from the model by up to 152 LSB at tt before the
+wake time.
 
 The model's settling is linear, so it has no slewing, glitch or slow tail (design note
 21), and its SFDR depends on the static levels alone. `make sfdr-sweep` fits the model at the five
@@ -397,19 +368,17 @@ extraction.
 |--------|----------------------------------------------------|----------------------------------------------------|
 | dc     | dnl_lsb, inl_lsb, reversals, line_mv, zero_v, full_v | transient staircase of all 256 codes in Gray order, 2 us a code, endpoint fit |
 | settle | settle_ns, vi_recover_ns                           | all twelve steps among codes 0, 85, 170 and 255, each checked against its code, with its error 100, 150 and 200 ns after the edge printed |
-| wake   | wake_us, hold_short_us, hold_pod_us                | release at code 128 from the power-down operating point and after 5 us of power-down that follows an active interval, both against the active midscale level, the worse reported; 30 us window over the trim hold's end |
+| wake   | wake_us                                            | release at code 128 from the power-down operating point and after 5 us of power-down that follows an active interval, both against the active midscale level, the worse reported |
 | supply | active_ua, sleep_ua                                | transient at codes 0, 128 and 255, then power-down |
-| loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg, trim_pm_deg     | Tian's method at codes 0, 128, 255, bus open and closed |
+| loops  | vi_pm_deg, iv_pm_deg, dump_pm_deg                  | Tian's method at codes 0, 128, 255, bus open and closed |
 | tx     | worst_lsb                                          | 32 updates at 4 MS/s, then the tester sequence on tbus |
 | model  | sfdr_dbc, match_lsb                                | dc staircase, full-scale step and wake-up fitted into the model; tone and tx sequence through it, with the tracking figures of section 6 printed beside them |
 | ctrl   | failures, checks, reset_unknowns                   | controller bench and reset test in Icarus (section 7) |
 | flow   | violations, setup_slack_ns, hold_slack_ns          | stock ORFS flow and OpenSTA, setup and hold at both the slow and fast Liberty corners (section 7) |
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
 
-The main configuration also holds three rows of the project's own: wake_mismatch (the wake bench
-over 8 fixed-seed mismatch samples at tt, at most 1.5 us), trim_phase_margin (the trim loop, at
-least 60 degrees at every corner) and active_current_margin (at most 585 uA at tt, 2.5 % under the
-specification's limit).
+The main configuration also holds a row of the project's own, wake_mismatch: the wake bench over 8
+fixed-seed mismatch samples at tt, at most 1.5 us.
 
 The model bench runs the tx transient at tt only, where model_match is judged, and the ctrl and
 flow benches have no process corner. Every transient and ac bench solves with KLU and 1 TOhm
