@@ -340,42 +340,43 @@ failed, left open in signoff/pending.
        half-tail, climbed at 0.05 V/us after release, and the trim loop passed that to the lines
        (31, -15 and 4 mV apart at 1, 2 and 3 us).
      - high
-     - The line no longer waits for the precise path. A switch ties the OTA's output to its diode
-       node in power-down and for a hold after release, so the trim adds nothing while the precise
-       path wakes, and the fast path holds the line alone. The wake budget of each variant was
-       written before its wake-up was simulated (design note 31).
-     - wake, wake_mismatch, dump_offset bench
+     - Open. A held-trim buffer was built (design note 31): a switch ties the precise OTA's output
+       to its diode node in power-down and for a hold after release, so the fast path holds the
+       line alone while the precise path wakes. It woke in 0.97 to 1.14 us at the five corners,
+       settled in 116 to 154 ns and gave 0.050 mV of offset sigma, but with it the dc staircase
+       stopped on a timestep too small in 2 to 3 of its 71 runs, so the five-transistor buffer
+       stays. The wake budget of each variant was written before its wake-up was simulated.
+     - wake, wake_mismatch, settling (pending)
    * - R37
      - Poles inside the trim loop (the mirror's doublet, gate resistors, the integrator) near its
        crossover make it ring.
      - high
-     - The trim loop crosses over at 53 to 78 kHz. The integrator's 57 pF sits near the mirror
-       node's 74 pF, so the doublet seen between them nearly cancels, and the gate resistors' pole
-       is near 0.3 MHz. The loops bench opens the trim loop at a pin of its own and prints its
-       margin.
-     - trim_phase_margin at five corners and the crossings
+     - In the held-trim buffer the trim loop crossed over at 53 to 78 kHz with 66 to 94 degrees,
+       the integrator's 57 pF near the mirror node's 74 pF so that their doublet nearly cancels,
+       and the gate resistors' pole near 0.3 MHz. Not in the design (R36).
+     - design note 31
    * - R38
      - A resistor in front of a large pair is a slow pole inside the trim loop, and without it the
        pair's gates load sum.
      - high
-     - Without the 12.5 kOhm resistors the I-V loop kept 46.8 degrees at code 0 with the test bus
-       closed (ff_hot), so they stay. A bypass across the one on sum, opened with the hold, kicked
-       the output by 1.35 mV, so there is none. During the hold sum is cut off from the pair and
-       both gates sit on the dump line, so sum never sees the pair's gate capacitance directly.
-     - iv_phase_margin at code 0, wake
+     - Without its 12.5 kOhm resistors the held-trim buffer's I-V loop kept 46.8 degrees at code 0
+       with the test bus closed (ff_hot), so they stayed. A bypass across the one on sum kicked the
+       output by 1.35 mV when it opened, so there was none, and during the hold sum was cut off
+       from the pair. Not in the design (R36).
+     - design note 31
    * - R39
      - A timed release spreads two to one over the corners and ends either too early or too late.
      - high
-     - The hold's end no longer sets the wake-up. The one-shot is sized to outlast the precise
-       path at its slowest corner (9.9 to 12.2 us), and the wake bench prints its release for each
-       start. Its spread moves only the time from which the static linearity holds.
-     - wake at five corners, wake_mismatch
+     - In the held-trim buffer the hold's end no longer set the wake-up: the one-shot outlasted the
+       precise path at its slowest corner (9.9 to 12.2 us), and the wake bench printed its release.
+       Not in the design (R36).
+     - design note 31
    * - R40
      - The supply budget did not close with a larger precise tail.
      - medium
-     - The precise tail stays at 20 uA (30 uA left its pair in triode at ff_hot), with a 30 uA fast
-       line pair, a 6 uA trim pair and an 80 uA sink and source.
-     - active_current, active_current_margin
+     - The held-trim buffer drew 572.4 uA at tt (20 uA precise tail, 30 uA fast line pair, 6 uA
+       trim pair, 80 uA sink and source). The five-transistor buffer stays at 596.3 uA. Open.
+     - active_current, pending
    * - R41
      - The model's single time constant from the full-scale rise missed mid-code steps by up to
        35 LSB, and 0.94 LSB after the wake time.
@@ -388,10 +389,11 @@ failed, left open in signoff/pending.
      - Form A was no easier to wake, because its well-tied tail crept for microseconds. The wake
        row needs the fast path alone to hold the lines within 0.71 mV at the worst sample.
      - high
-     - The tail's climb is in the budget, and its charge goes to the dump line's fast loop during
-       the hold. The fast path's own offset reached 0.83 mV sigma against the 0.3 mV aimed at, so
-       samples beyond 0.71 mV wait for the trim. Open: wake_mismatch stays in signoff/pending.
-     - wake_mismatch, pending
+     - In the held-trim buffer the tail's climb was in the budget and its charge went to the dump
+       line's fast loop during the hold, but its fast path's own offset was 0.83 mV sigma, and four
+       of 8 mismatch samples waited for the trim (up to 11.7 us). A fast path of 0.32 mV sigma (V3)
+       woke within 1.42 us over the same samples but settled in 229 ns. Open.
+     - design note 31
 
 6. Changes found in design
 ==========================
@@ -442,13 +444,15 @@ through their spill path, about 610 uA in all against the 600 uA limit, while th
 fixed dump source fall from 180 to 140 uA. A source steered off the line goes to a spill diode and
 is never opened.
 
-6.5 Dump buffer with a held trim
---------------------------------
+6.5 Dump buffer with a held trim, not in the design
+---------------------------------------------------
 
-The precise OTA's mirror, which its offset needs, held the dump loop near 2 MHz. The rebuilt
-buffer drives the sink from a fast amplifier and lets the precise OTA only trim that amplifier's
+The precise OTA's mirror, which its offset needs, holds the dump loop near 2 MHz. The rebuilt
+buffer drove the sink from a fast amplifier and let the precise OTA only trim that amplifier's
 balance, through a trim pair of about a fifth of the line pair's transconductance. Forms with that
 division woke in more than 4 us, because the trim passed the precise path's slow recharge to the
-line. A switch now ties the OTA's output to its own diode node in power-down and for about 10 to
-12 us after release, so the trim adds nothing until the precise path has settled, and the wake-up
-rests on the fast path alone (design note 31).
+line, so a switch tied the OTA's output to its own diode node in power-down and for about 10 to
+12 us after release. The trim then added nothing until the precise path had settled, and the
+wake-up rested on the fast path alone (design note 31). It met settling, the least-drop INL and
+the wake row at the five corners, but the dc staircase did not complete on every run with it, so
+the five-transistor buffer stays.
