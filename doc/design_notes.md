@@ -581,7 +581,7 @@ bench on commit 8faf0eb, which runs at most two decks at once and starts the lon
 At tt the whole bench took 426 s of user time and 4 min 26 s on the clock, against about 5 min
 15 s with the decks started in their earlier order.
 
-## 31. Dump loop with a held trim: settling and offset met, wake-up over mismatch open
+## 31. Dump loop with a held trim: rows met, dc staircase stalls, not in the design
 
 Forms A and B (note 27) met settling and the least-drop INL but did not wake, because their
 precise path's large nodes recharge for microseconds after release and the trim reached the line
@@ -692,13 +692,27 @@ corner (0.11 LSB at ss_hot_rlow, 0.05 LSB at tt). Over 8 mismatch samples at tt 
 the precise OTA's gain falls to about 20 and the trim loop's DC gain to about 13 dB, so a fifth of
 the fast path's -0.40 mV stays on the line there.
 
+### 31.2 The dc staircase with the held-trim buffer
+
 The dc staircase stopped on a timestep too small in the middle of a code edge in one of the 30
-samples at tt with the new buffer (246 us, at the bench's 500 ns step limit), and at a 250 ns limit
-it passed there but stopped in one of the 30 least-drop samples (432 us). Neither a larger Newton
-iteration limit, a larger gmin nor the default solver in place of KLU carried that sample through,
-and a 100 ns limit did, at about 40 % more CPU time. A rerun inside the deck does not serve,
-because signoff voids a run on the first failure's message. The code edges of the staircase are
-now 20 ns long instead of 5 ns, centred 15 ns after each dwell's start, and both samples then
-complete at 500 ns and at 250 ns. Runs of the two samples alone gave 0.3069 and 0.1656 LSB of INL
-at 500 ns, against 0.3067 LSB at 250 ns and 0.1654 LSB at 100 ns with 5 ns edges. The levels are
-read 5 ns before each edge, so the edges' length does not reach them.
+samples at tt with the held-trim buffer (246 us, at the bench's 500 ns step limit), and at a 250 ns
+limit it passed there but stopped in one of the 30 least-drop samples (432 us), each time with
+"trouble with node vref". Neither a larger Newton iteration limit, a larger gmin nor the default
+solver in place of KLU carried that sample through, and a 100 ns limit did, at about 40 % more CPU
+time. Two further tries were run through `.ci/run` on clean clones:
+
+| Commit  | dc bench                                                     | Result                                                          |
+|---------|--------------------------------------------------------------|-----------------------------------------------------------------|
+| 0c8ab40 | 500 ns, and a staircase that stops is run again at 100 ns    | signoff voids the run on the first attempt's message: tt sample 23 gave no figure |
+| fb1e8b5 | 20 ns code edges in place of 5 ns, 500 ns                    | ss_cold, ss_hot_rlow and tt sample 16 stopped in the middle of an edge (60.011, 212.011 and 80.011 us) |
+
+`make crossings` on fb1e8b5 then stopped in 14 of the 30 samples at ss_cold_rlow, while its other
+rows gave settling of 183.2 ns at ff_hot_rhigh (242 ns with the five-transistor buffer), a wake-up
+of 1.12 us at worst, and a dump loop margin of 49.2 degrees at ss_cold_hv, short of 50. The stalls
+gather at the slow, cold corners, where the fast loop's margin is least, so they may come from the
+circuit, a fast local loop ringing at each code change, rather than from the solver alone. That was
+not shown in the time. A dc bench that does not complete at every corner and sample voids the
+linearity rows, so the held-trim buffer is not in the design, and the five-transistor buffer stays
+(commit 4b61404) with settling and the least-drop INL open. The next step is a run of the
+held-trim buffer's settle bench at ss_cold_rlow with the fast loop's inner nodes saved, to find
+what moves at the edge where the staircase stalls.
