@@ -585,7 +585,7 @@ At tt the whole bench took 426 s of user time and 4 min 26 s on the clock, again
 
 Forms A and B (note 27) met settling and the least-drop INL but did not wake, because their
 precise path's large nodes recharge for microseconds after release and the trim reached the line
-one to one. The rebuilt buffer keeps form B's division of work and adds a hold. A fast amplifier
+one to one. A third buffer was built that keeps form B's division of work and adds a hold. A fast amplifier
 drives the sink and holds the lines together by itself. The precise five-transistor OTA integrates
 the remaining line offset on its output node, o, and steers the fast amplifier's balance through a
 trim pair of about a fifth of the line pair's transconductance, which compares o with the OTA's own
@@ -646,7 +646,7 @@ that length until its gate capacitance on y takes the dump loop's margin (62 deg
 samples whose fast offset is beyond about 0.71 mV stay outside 0.5 LSB until the trim takes over
 after the hold. V2's freed load reached 0.27 mV sigma, which is the way to close the row, but only
 once its loop is fast, for example with V1's gate resistors and hold steering in front of its
-precise pair. wake_mismatch stays open in signoff/pending with its figure.
+precise pair. With the held-trim buffer wake_mismatch would stay open; the five-transistor buffer meets it (0.64 to 0.69 us).
 
 The trim ratio is a fifth, not the plan's tenth. The precise OTA's gain is only about 200 at tt
 (20 at ff_hot), so at a tenth the fast path's offset reached the line divided by about 20 and the
