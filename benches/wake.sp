@@ -7,7 +7,7 @@ ir_core wake-up from power-down, from two starts
 * starts
 * pod=0: active from the operating point, power-down from 2 us to 7 us.
 * pod=1: the power-down operating point, pd high and the bias source off
-* from time zero. Both release at 7 us.
+* from time zero. Both release at 7 us, at code 128 throughout.
 .param pod=0
 
 * supplies and references
