@@ -713,7 +713,7 @@ gather at the slow, cold corners, where the fast loop's margin is least, so they
 circuit, a fast local loop ringing at each code change, rather than from the solver alone. That was
 not shown in the time. One of the stalled samples (ss_cold_rlow sample 1, 316.011 us) run alone with
 its stop time at 316.02 us and the fast loop's nodes saved passed that edge with the lines 3.6 mV
-apart 20 ns after it and nothing ringing, so the stall depends on the solver's step sequence as
+apart 20 ns after it, so the stall depends on the solver's step sequence as
 well. A dc bench that does not complete at every corner and sample voids the
 linearity rows, so the held-trim buffer is not in the design, and the five-transistor buffer stays
 (commit 4b61404) with settling and the least-drop INL open. The next step is a run of the
