@@ -344,7 +344,7 @@ failed, left open in signoff/pending.
        to its diode node in power-down and for a hold after release, so the fast path holds the
        line alone while the precise path wakes. It woke in 0.97 to 1.14 us at the five corners,
        settled in 116 to 154 ns and gave 0.050 mV of offset sigma, but with it the dc staircase
-       stopped on a timestep too small in 2 to 3 of its 71 runs, so the five-transistor buffer
+       stopped on a timestep too small in 1 to 3 of its 71 runs, so the five-transistor buffer
        stays. The wake budget of each variant was written before its wake-up was simulated.
      - wake, wake_mismatch, settling (pending)
    * - R37
