@@ -394,6 +394,12 @@ failed, left open in signoff/pending.
        of 8 mismatch samples waited for the trim (up to 11.7 us). A fast path of 0.32 mV sigma (V3)
        woke within 1.42 us over the same samples but settled in 229 ns. Open.
      - design note 31
+   * - R43
+     - At ff, 1.08 V, 85 C the replica sat 0.13 V below the ladder's channels; 0.83 LSB of DNL over
+       30 samples.
+     - high
+     - Replica held on the dump line; series links matched to the rungs' wire. 0.41 LSB.
+     - dnl_hot_lv_mismatch, design note 32
 
 6. Changes found in design
 ==========================
@@ -427,12 +433,13 @@ figures come from a `signoff run` of the three configurations on a copy of commi
 
 Every conducting unit tunnels gate current from vg into the ladder, and each bit routed to the
 output line loses a nearly fixed share of it, so the error follows the number of set bits. Two
-units with their ends tied form a replica; a pMOS with its gate at vss holds the replica node near
-the ladder's channel potential, and its current sets a long diode. Eight copies, one a leg, each
-sized to that bit's measured loss, draw the loss from the line that the leg is on, through two
+units with their ends tied form a replica, which two pMOS devices at equal currents hold on the
+dump line's potential, so it tunnels at the ladder's own oxide voltage; its current sets a narrow
+diode. Eight copies, one a leg, draw each bit's loss from the line that the leg is on, through two
 small switches on the leg's own gate signals, so a copy is never cut. The ladder alone goes from
-2.34 to 0.074 LSB of DNL at ff_hot on the schematic (3 %), and 0.13 to 0.22 LSB on the extraction
-at every corner.
+2.34 to 0.029 LSB of DNL at ff_hot on the schematic, and to at most 0.036 LSB at twelve corners.
+A serpentine in each series link matches its wire to half a rung path's, and the extracted ladder
+alone gives 0.013 to 0.077 LSB at the corners of design note 32.
 
 6.4 Feed-forward bank
 ---------------------

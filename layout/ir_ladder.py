@@ -10,11 +10,13 @@ UNIT_L       = "5u"
 DUMMY_W      = "3.5u"
 REPLICA_P_W  = "2u"
 REPLICA_P_L  = "1u"
-DIODE_W      = "2u"
+DIODE_W      = "0.4u"
 DIODE_L      = "8u"
 COPY_L       = "8u"
-COPY_W       = {7: "1.45u", 6: "1.45u", 5: "1.36u", 4: "1.30u",
-                3: "1.24u", 2: "1.18u", 1: "1.10u", 0: "0.99u"}
+COPY_W       = {7: "0.3u", 6: "0.45u", 5: "0.52u", 4: "0.535u",
+                3: "0.53u", 2: "0.505u", 1: "0.46u", 0: "0.37u"}
+CLAMP_W      = "1u"
+CLAMP_L      = "1u"
 STEER_W      = "0.5u"
 STEER_L      = "0.5u"
 
@@ -39,6 +41,7 @@ UNIT_H       = 7.0
 TRACKS       = 8 * TRACK_PITCH
 Y_COPY_TOP   = 0.0
 Y_RD         = -3.3
+SERIES_RUN   = 5.0          # serpentine run height in each series link
 Y_STEER_B    = 5.0
 Y_DUMMY_B    = 10.0
 Y_DUMP       = 14.5
@@ -95,8 +98,8 @@ def cuts(layer, x1, y1, x2, y2, size=0.19, space=0.22, inset=0.06):
     if columns > 3 and rows > 3 and space < 0.29:
         return cuts(layer, x1 - inset, y1 - inset, x2 + inset, y2 + inset,
                     size, 0.29, inset)
-    x0 = (x1 + x2) / 2 - (columns * pitch - space) / 2
-    y0 = (y1 + y2) / 2 - (rows * pitch - space) / 2
+    x0 = round(((x1 + x2) / 2 - (columns * pitch - space) / 2) / 0.005) * 0.005
+    y0 = round(((y1 + y2) / 2 - (rows * pitch - space) / 2) / 0.005) * 0.005
     for i in range(columns):
         for j in range(rows):
             rect(layer, x0 + i * pitch, y0 + j * pitch,
@@ -133,9 +136,24 @@ def microns(text):
     return float(text.rstrip("u"))
 
 
+def flat_device(cell, x, width):
+    """Copy-row device: gate poly down to the rd line, source up to the tie row."""
+    w = microns(width)
+    place(cell, x, Y_COPY_TOP - w)
+    rect(POLY, x + 0.34, Y_RD, x + 8.34, Y_COPY_TOP - w - 0.18)
+    cuts(CONT, x + 0.45, Y_RD + 0.15, x + 8.23, Y_RD + 0.31, size=0.16, space=0.18,
+         inset=0.0)
+    rect(METAL[1], x + 0.07, Y_COPY_TOP - w, x + 0.29, Y_COPY_TOP + 1.5)
+    drain = x + 8.53
+    middle = round((Y_COPY_TOP - max(w, 0.5) / 2) / 0.005) * 0.005
+    rect(METAL[1], drain - 0.21, Y_COPY_TOP - max(w, 0.5), drain + 0.21, Y_COPY_TOP)
+    return drain, middle
+
+
 unit_cell = nmos(UNIT_W, UNIT_L)
 dummy_cell = nmos(DUMMY_W, UNIT_L)
 steer_cell = nmos(STEER_W, STEER_L)
+clamp_cell = nmos(CLAMP_W, CLAMP_L)
 diode_cell = nmos(DIODE_W, DIODE_L)
 copy_cells = {bit: nmos(COPY_W[bit], COPY_L) for bit in range(8)}
 pmos_cell = layout.create_cell("pmos", "SG13_dev",
@@ -242,13 +260,30 @@ rect(METAL[1], EDGE_LEFT, Y_COPY_TOP + 1.40, EDGE_LEFT + 1.0, ts_rail + 0.65)
 label(1, EDGE_LEFT + 0.5, ts_rail + 0.3, "vss")
 
 # ---------------------------------------------------------------- series row
+# The R-2R ratio holds only while each rung path carries twice the wire of
+# a series link. The rungs' channel tracks carry far more, which left bit 7
+# 0.16 LSB short, so a narrow Metal2 serpentine follows each series unit.
+# Both wires are metal, so the ratio holds over temperature.
+def serpentine(x_from, x_to):
+    top_y, bottom_y = Y_S + 1.0 + SERIES_RUN, Y_S + 1.0
+    runs = (x_from + 0.71, x_from + 1.56, x_from + 2.41)
+    points = [(x_from, top_y), (runs[0], top_y), (runs[0], bottom_y), (runs[1], bottom_y),
+              (runs[1], top_y), (runs[2], top_y), (runs[2], bottom_y), (x_to, bottom_y)]
+    path = pya.Path([pya.Point(um(x), um(y)) for x, y in points], um(0.3), um(0.15), um(0.15))
+    top.shapes(METAL[2]).insert(path.polygon())
+    length = sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+    wire["serpentine"] = SHEET[2] * length / 0.3
+
+
 # root | XS7 | n6 | XS6 | ... | XS1 | n0 | XT1 | t0 | XT0 | dump
 for column in range(-4, 5):
     x = slot(column) + UNIT_X
     place(unit_cell, x, Y_S)
     for strip_x in (STRIP_LEFT, STRIP_RIGHT):
         strip(slot(column) + strip_x, Y_S, UNIT_H, 2)
-    if column < 4:
+    if column < 3:
+        serpentine(slot(column) + STRIP_RIGHT, slot(column + 1) + STRIP_LEFT)
+    elif column == 3:
         rect(METAL[2], slot(column) + STRIP_RIGHT - 0.21, Y_S + 2.5,
              slot(column + 1) + STRIP_LEFT + 0.21, Y_S + 4.5)
 rect(POLY, slot(-4) + UNIT_X + 0.34, Y_S + UNIT_H + 0.18,
@@ -401,16 +436,7 @@ for bit in range(8):
     steer(column, Y_STEER_B, LINE_SWB, "bottom", Y_DUMP + 1.0)
 
     # copy device: k on the drain, rd on the gate, source to the tie row
-    width = microns(COPY_W[bit])
-    x = slot(column) + 0.16
-    place(copy_cells[bit], x, Y_COPY_TOP - width)
-    rect(POLY, x + 0.34, Y_RD, x + 8.34, Y_COPY_TOP - width - 0.18)
-    cuts(CONT, x + 0.45, Y_RD + 0.15, x + 8.23, Y_RD + 0.31, size=0.16, space=0.18,
-         inset=0.0)
-    rect(METAL[1], x + 0.07, Y_COPY_TOP - width, x + 0.29, Y_COPY_TOP + 1.5)
-    drain = x + 8.53
-    rect(METAL[1], drain - 0.21, Y_COPY_TOP - width, drain + 0.21, Y_COPY_TOP)
-    middle = Y_COPY_TOP - width / 2
+    drain, middle = flat_device(copy_cells[bit], slot(column) + 0.16, COPY_W[bit])
     rect(METAL[2], slot(column) + LINE_K - 0.3, middle - 0.25, drain + 0.21, middle + 0.25)
     cuts(VIA[1], drain - 0.21, middle - 0.25, drain + 0.21, middle + 0.25)
     pad_stack(slot(column) + LINE_K, middle, 2, 5)
@@ -425,28 +451,53 @@ for bit in range(8):
     label(5, slot(column) + LINE_SW, Y_TOP - 0.3, "sw%d" % bit)
     label(5, slot(column) + LINE_SWB, Y_TOP - 0.3, "swb%d" % bit)
 
-rect(METAL[1], slot(-4) + 0.3, Y_RD, slot(4) + PITCH - 0.3, Y_RD + 0.6)
+rect(METAL[1], slot(-5) + 0.3, Y_RD, slot(4) + PITCH - 0.3, Y_RD + 0.6)
 
-# diode and the replica's pMOS level shift
-x = slot(-4) + 0.16
-width = microns(DIODE_W)
-place(diode_cell, x, Y_COPY_TOP - width)
-rect(POLY, x + 0.34, Y_RD, x + 8.34, Y_COPY_TOP - width - 0.18)
-cuts(CONT, x + 0.45, Y_RD + 0.15, x + 8.23, Y_RD + 0.31, size=0.16, space=0.18, inset=0.0)
-rect(METAL[1], x + 0.07, Y_COPY_TOP - width, x + 0.29, Y_COPY_TOP + 1.5)
-rect(METAL[1], x + 8.45, Y_RD, x + 8.61, Y_COPY_TOP)
+# diode, and XLM, its copy for XLQ, beside it
+drain, middle = flat_device(diode_cell, slot(-4) + 0.16, DIODE_W)
+rect(METAL[1], drain - 0.08, Y_RD, drain + 0.08, Y_COPY_TOP)
+mirror_drain, mirror_middle = flat_device(diode_cell, slot(-5) + 0.16, DIODE_W)
 
-x, y = slot(-4) + 1.0, Y_STEER_B - 0.75
-place(pmos_cell, x, y)
-place(ntap_cell, x + 3.0, y + 0.5)
-rect(NWELL, x - 0.5, y - 0.5, x + 4.5, y + 2.5)
-rect(METAL[1], x + 1.45, y + 0.8, x + 3.1, y + 1.2)
+# pMOS pair: XLQ from the dump line, XLP from the replica, one well on dump
+y = Y_STEER_B - 0.75
+xq, xp = slot(-5) + 1.8, slot(-5) + 5.0
+place(ntap_cell, slot(-5), y + 0.5)
+place(pmos_cell, xq, y)
+place(pmos_cell, xp, y)
+rect(NWELL, slot(-5) - 0.5, y - 0.5, xp + 2.2, y + 2.5)
+gate_pad(xq + 0.34, xq + 1.34, y, "bottom")
+gate_pad(xp + 0.34, xp + 1.34, y, "bottom")
+
+# pg: XLQ's gate and drain, XLP's gate, XLM's drain
+pg_y = y - 0.875
+rect(METAL[1], xq + 0.34, pg_y - 0.3, mirror_drain + 0.21, pg_y + 0.3)
+rect(METAL[1], xq + 1.2, pg_y - 0.3, xq + 1.61, y + 0.4)
+rect(METAL[2], mirror_drain - 0.21, mirror_middle - 0.25, mirror_drain + 0.21, pg_y + 0.3)
+cuts(VIA[1], mirror_drain - 0.21, mirror_middle - 0.25, mirror_drain + 0.21, mirror_middle + 0.25)
+cuts(VIA[1], mirror_drain - 0.21, pg_y - 0.25, mirror_drain + 0.21, pg_y + 0.25)
+
+# dump: the well tap and XLQ's source, up to the dump strap on Metal3
+rect(METAL[1], slot(-5) + 0.2, y + 0.8, xq + 0.23, y + 1.4)
+stack(slot(-5) + 0.2, y + 0.8, slot(-5) + 0.8, y + 1.4, 1, 3)
+rect(METAL[3], slot(-5) + 0.2, y + 0.8, slot(-5) + 0.8, Y_DUMP + 1.0)
+
+# rd: XLP's drain down to the rd line
+rect(METAL[1], xp - 0.05, y + 0.9, xp + 0.35, y + 1.7)
+rect(METAL[2], xp - 0.05, Y_RD, xp + 0.35, y + 1.7)
+cuts(VIA[1], xp - 0.05, y + 0.9, xp + 0.35, y + 1.7)
+cuts(VIA[1], xp - 0.05, Y_RD, xp + 0.35, Y_RD + 0.6)
+
+# rep: XLP's source to the replica's Metal5 line
+rect(METAL[1], xp + 1.45, y + 0.8, rep_x + 0.3, y + 1.2)
 pad_stack(rep_x, y + 1.0, 1, 5)
-strip(x + 0.15, y, 2.0, 2)
-rect(METAL[2], x + 0.15 - 0.21, Y_RD + 0.05, x + 0.15 + 0.21, y)
-cuts(VIA[1], x + 0.15 - 0.21, Y_RD + 0.05, x + 0.15 + 0.21, Y_RD + 0.55)
-gate_pad(x + 0.34, x + 1.34, y, "bottom")
-rect(METAL[1], x + 0.54, Y_COPY_TOP + 1.45, x + 1.14, y - 0.55)
+
+# rep clamp: nMOS diode from rep to the dump line, gate pad on the rep line
+xc, yc = slot(-4) + 1.0, y + 1.5
+place(clamp_cell, xc, yc)
+gate_pad(xc + 0.34, xc + 1.34, yc, "bottom")
+rect(METAL[1], xc + 1.45, y + 1.2, xc + 1.61, yc + 0.3)
+stack(xc - 0.45, yc + 0.2, xc + 0.23, yc + 0.8, 1, 3)
+rect(METAL[3], xc - 0.45, yc + 0.2, xc + 0.15, Y_DUMP + 1.0)
 
 rect(METAL[5], vdd_x - 0.2, Y_B - 1.2, vdd_x + 0.2, Y_TOP)
 label(5, vdd_x, Y_TOP - 0.3, "vdd")
@@ -465,6 +516,7 @@ for bit in range(8):
           % (bit, wire["out%d" % bit], wire["dump%d" % bit]))
 print("  out line %.2f, dump line %.2f, label to the farthest tap"
       % (wire["line_out"], wire["line_dump"]))
+print("  series link serpentine %.2f" % wire["serpentine"])
 
 png = globals().get("png")
 if png:

@@ -84,20 +84,36 @@ XDB0 dump sw0 dump vss  sg13_lv_nmos  w=3.5u  l=5u
 * the leg itself is on, so it keeps its bias through every code change.
 XL1  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
 XL2  rep vdd rep vss  sg13_lv_nmos  w=7u  l=5u
-* The pMOS holds the replica near the ladder's 0.3 V channel potential; on
-* a bare diode it sat at 0.03 V and tunnelled four times as much per unit.
-XLP  rep vss rd  rep  sg13_lv_pmos  w=2u  l=1u
-XLD  rd  rd  vss vss  sg13_lv_nmos  w=2u  l=8u
+
+* replica held on the dump line
+* Gate current changes e-fold in 0.18 V of oxide voltage. XLP and XLQ carry
+* equal currents at one gate voltage, so rep sits on the dump line, near the
+* ladder's channels; a lone pMOS set it at its own Vsg, 0.18 to 0.29 V.
+XLP  rd  pg  rep   dump  sg13_lv_pmos  w=2u    l=1u
+XLQ  pg  pg  dump  dump  sg13_lv_pmos  w=2u    l=1u
+XLM  pg  rd  vss   vss   sg13_lv_nmos  w=0.4u  l=8u
+
+* rep clamp
+* At release the replica's channel pulls rep up towards vg. The clamp hands
+* that charge to the dump line rather than to rd, and is idle once rep sits
+* on the dump line.
+XLC  rep rep dump  vss   sg13_lv_nmos  w=1u    l=1u
+
+* diode and copies
+* The narrow diode keeps rd above three thermal voltages at 11 nA (ff,
+* 1.08 V, 85 C); a 2u diode sat at 0.05 V there, and its copies ran 24 %
+* higher than at 1.32 V.
+XLD  rd  rd  vss vss  sg13_lv_nmos  w=0.4u  l=8u
 
 * copies, in the ratio of each bit's loss to the replica current
-XK7  k7 rd  vss vss  sg13_lv_nmos  w=1.45u  l=8u
-XK6  k6 rd  vss vss  sg13_lv_nmos  w=1.45u  l=8u
-XK5  k5 rd  vss vss  sg13_lv_nmos  w=1.36u  l=8u
-XK4  k4 rd  vss vss  sg13_lv_nmos  w=1.30u  l=8u
-XK3  k3 rd  vss vss  sg13_lv_nmos  w=1.24u  l=8u
-XK2  k2 rd  vss vss  sg13_lv_nmos  w=1.18u  l=8u
-XK1  k1 rd  vss vss  sg13_lv_nmos  w=1.10u  l=8u
-XK0  k0 rd  vss vss  sg13_lv_nmos  w=0.99u  l=8u
+XK7  k7 rd  vss vss  sg13_lv_nmos  w=0.30u  l=8u
+XK6  k6 rd  vss vss  sg13_lv_nmos  w=0.45u  l=8u
+XK5  k5 rd  vss vss  sg13_lv_nmos  w=0.52u  l=8u
+XK4  k4 rd  vss vss  sg13_lv_nmos  w=0.535u l=8u
+XK3  k3 rd  vss vss  sg13_lv_nmos  w=0.53u  l=8u
+XK2  k2 rd  vss vss  sg13_lv_nmos  w=0.505u l=8u
+XK1  k1 rd  vss vss  sg13_lv_nmos  w=0.46u  l=8u
+XK0  k0 rd  vss vss  sg13_lv_nmos  w=0.37u  l=8u
 
 * copy steering, gated as the leg's own switches
 XKA7 out sw7 k7 vss  sg13_lv_nmos  w=0.5u  l=0.5u

@@ -50,8 +50,11 @@ together and only the buffer's offset enters the transfer.
 
 Every conducting unit tunnels gate current from its gate at vdd into the ladder, and each bit that
 is routed to the output line loses a nearly fixed share of it. Two units with their ends tied form
-a replica, held near the ladder's channel potential by a pMOS with its gate at vss, and one copy a
-leg, sized to that bit's loss, draws the loss from the line that the leg is on.
+a replica, held on the dump line's potential by a pair of pMOS devices that carry equal currents,
+so that it tunnels at the ladder's own oxide voltage at every supply and temperature. Its current
+sets a diode, and one copy a leg, sized to that bit's loss, draws the loss from the line that the
+leg is on. The cancellation runs on nanoamperes, so after release from power-down it settles in a
+few microseconds (section 5.2).
 
 The dump buffer is a five-transistor OTA with 2000 um2 PMOS inputs and a 16u/16u nMOS mirror,
 driving a Miller-compensated nMOS sink (140 uA in eighteen 8u/8u units, 1.08 mS at ff, 85 C in
@@ -102,7 +105,7 @@ The cells are listed below, each in spice/.
 |------------|----------|
 | ir_bias    | input diode on the ibias pin, PMOS line, rppd divider, gated gate rail vg |
 | ir_vi      | folded-cascode op-amp with PMOS inputs and a wide-swing cascoded load, nMOS feedback device, follower copy of the current for the bank |
-| ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica and eight steered copies |
+| ir_ladder  | 33 units, 16 charge dummies, gate-leakage replica held on the dump line, eight steered copies |
 | ir_drivers | eight make-before-break driver pairs on vg, with matched complements for the bank |
 | ir_iv      | two-stage Miller op-amp, PMOS inputs, 12.5 kOhm and 1.49 pF feedback |
 | ir_dump    | 5T OTA (20 uA) with 2000 um2 inputs and a 16u/16u mirror, Miller-compensated nMOS sink against a 140 uA PMOS source, feed-forward bank |
@@ -129,7 +132,10 @@ bench holds the real switch drivers and walks the codes as a transient staircase
 
 The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 146.7 ns after the
 code edge, and the step back to 0 takes 194.7 ns. The wake bench's output is within 0.5 LSB of
-midscale 0.67 us after pd is released.
+midscale 0.67 us after pd is released. At midscale one leakage copy is on the output line. At
+code 255, where all eight are, a copy of the wake bench run on the schematic at tt reaches 0.5 LSB
+1.53 us after a short power-down and 2.20 us from the power-down operating point, while the
+copies' bias settles (design note 32; not a sign-off row).
 
 ![Full-scale step](step.png)
 
@@ -378,7 +384,9 @@ extraction.
 | ladder | dnl_lsb                                            | the drawn ladder alone, lines held at 0.35 V, 40 uA sunk from the root |
 
 The main configuration also holds a row of the project's own, wake_mismatch: the wake bench over 8
-fixed-seed mismatch samples at tt, at most 1.5 us.
+fixed-seed mismatch samples at tt, at most 1.5 us. A configuration of the project's own,
+intra_rung_hot_lv, runs the dc bench over 30 samples at ff, 1.08 V, 85 C with bcs passives and
+holds DNL to 0.8 LSB and INL to 1 LSB there.
 
 The model bench runs the tx transient at tt only, where model_match is judged, and the ctrl and
 flow benches have no process corner. Every transient and ac bench solves with KLU and 1 TOhm
@@ -401,9 +409,11 @@ cancels within each leg. Each leg runs out on Metal2 and back on Metal4, so ever
 length, width and via count to each line, and the output and dump lines are 6 um straps on Metal3
 and Metal4, labelled at the ends where the I-V converter and the dump buffer connect. The script's
 own estimate is 5.40 Ohm from each rung to the output line, 5.93 Ohm to the dump line and 0.65 Ohm
-along each line. The layout passes the kit's DRC with zero errors and matches the schematic in LVS,
-and the project's own measurement finds the worst N+ area 8.45 um from a substrate tie (LU.b, limit
-20 um) and no wide-metal spacing violation. The picture below is made by `make layout-png`.
+along each line. The R-2R ratio holds only while each rung path carries twice the wire of a series
+link, so each series link is a 0.3 um Metal2 serpentine of 5.46 Ohm. The layout passes the kit's
+DRC with zero errors and matches the schematic in LVS, and the project's own measurement finds the
+worst N+ area 8.45 um from a substrate tie (LU.b, limit 20 um) and no wide-metal spacing violation.
+The picture below is made by `make layout-png`.
 
 ![Drawn ladder](ladder_layout.png)
 

@@ -719,3 +719,80 @@ linearity rows, so the held-trim buffer is not in the design, and the five-trans
 (commit 4b61404) with settling and the least-drop INL open. The next step is a run of the
 held-trim buffer's settle bench at ss_cold_rlow with the fast loop's inner nodes saved, to find
 what moves at the edge where the staircase stalls.
+
+## 32. Leakage copies overcancelling at fast, hot and low supply
+
+The dc bench over 30 mismatch samples at ff, 1.08 V, 85 C with bcs passives gave 0.828 LSB of DNL
+at code 128 in sample 23 (`signoff run signoff/intra_rung_hot_lv.toml` on the circuit of
+f7bb5a3, 80 CPU minutes). The ladder bench on the schematic, run at further corners from a scratch
+configuration, placed the cause in the leakage cancellation. The loss without the copies and the
+share of it that the copies took are given below, with the replica node's voltage.
+
+| Corner               | DNL(128), copies removed | Copies' part of the loss | rep     | Replica unit against a ladder unit |
+|----------------------|--------------------------|--------------------------|---------|------------------------------------|
+| ff, 1.32 V, 85 C     | 2.339 LSB                | 1.03                     | 0.228 V | 1.57                               |
+| ff, 1.08 V, 85 C     | 0.551 LSB                | 1.63                     | 0.183 V | 2.02                               |
+| ff_cold_rhigh        | 0.848 LSB                | 0.77                     | 0.286 V | 1.28                               |
+| tt                   | 0.187 LSB                | 1.04                     | 0.242 V | 1.56                               |
+
+The pMOS with its gate at vss held rep at its own Vsg, which moves with the pMOS threshold and the
+current, while the ladder's channels sit near 0.35 V less a fifth of the drop, 0.31 to 0.34 V, at
+every corner. Gate current changes e-fold in about 0.18 V of oxide voltage (2.34 against 0.55 LSB
+for 1.32 and 1.08 V at ff, 85 C), so a replica unit drew 1.3 to 2.0 times a ladder unit's current
+and the ratio followed the corner. The diode added a second error: at 1.08 V and 85 C its drain
+sat at 0.087 V, under three thermal voltages, and its copies ran about 10 % above their ratio at
+1.32 V.
+
+The replica is now held on the dump line. XLQ, a pMOS diode from the dump line, carries a copy of
+the diode's current through XLM, and XLP, at XLQ's gate voltage, passes the replica's current to
+the diode, so the two pMOS carry equal currents at one gate voltage and rep sits within their
+offset of the dump line (0.347 to 0.354 V over the corners). The copy currents that null the
+ladder's loss by least squares then came to 1.00 to 1.05 times the replica current at every fast
+corner and at tt. The diode needs its drain well above the thermal voltage at the least current,
+and its node must recover quickly at release, which pull its size two ways:
+
+| Diode and copies | rd at ff, 1.08 V, 85 C | Ladder alone, worst DNL over six corners | Wake-up at tt, power-down start |
+|------------------|------------------------|------------------------------------------|---------------------------------|
+| 2u/8u diode      | 0.053 V                | copies 24 % high against 1.32 V          | not run                         |
+| 0.4u/32u         | 0.147 V                | 0.022 LSB                                | 1.15 us (extracted, 1.09 to 1.19 us over 8 samples) |
+| 0.4u/8u          | 0.094 V                | 0.032 LSB                                | 0.875 us (schematic)            |
+
+The 0.4u/8u diode is kept. At release the replica's channel pulls rep up towards vg (0.81 V at tt
+from the power-down operating point), and that charge went through XLP into rd, which stood 0.3 V
+above its rest 0.5 us after release. A diode-connected nMOS from rep to the dump line now takes it,
+and it carries nothing once rep sits on the dump line: the wake-up from the power-down operating
+point at tt fell to 0.765 us (schematic), and the ladder alone moved by at most 0.005 LSB. The
+copies' widths were fitted by least squares over the ladder alone at tt, ff_hot, ff_cold_rhigh,
+ss_hot_rlow and ff at 1.08 V with 85 C and 27 C. Adding a multiple of each bit's weight to the
+copies changes only the gain, so copy 7, the one copy on the output line at midscale, was held at
+0.3u. With the clamp, the schematic ladder alone gives at most 0.036 LSB of DNL at those corners
+(0.036 at ff, 1.08 V, 85 C) and at six others (ss_cold, ff at -40 C and 1.08 V, ff at 27 C and
+1.32 V, tt at -40 C and 85 C, ss at 85 C and 1.32 V), run from a scratch bench that writes the
+ladder's netlist and fits the copies.
+
+The cancellation settles with its nanoampere bias after release. At code 255, where every copy is
+on the output line, the wake bench (schematic, tt, run from a scratch copy of the deck) gives 1.53
+and 2.20 us to within 0.5 LSB from the two starts, against 2.16 and 2.27 us for the built design
+before this change; at midscale only copy 7 is on the output line.
+
+The extraction added a shift of its own at code 128: -0.165 LSB at tt against -0.007 on the
+schematic. Resistors added to the extracted netlist in series with each series unit moved it to
+-0.075, -0.015 and +0.045 LSB for 3, 5 and 7 Ohm, and the termination made no difference. Each
+rung path carries several times the wire of a series link, while the R-2R ratio needs twice, so
+bit 7 was short. Each series link is now a Metal2 serpentine 0.3 um wide with 5.46 Ohm at typical
+sheet resistance, and both wires are metal, so the ratio holds over temperature. The extracted
+ladder alone now gives the figures below (`signoff sim` of the ladder bench from a scratch
+configuration with the extra corners).
+
+| Corner               | Before (extracted) | After (extracted) |
+|----------------------|--------------------|-------------------|
+| tt                   | 0.165 LSB          | 0.020 LSB         |
+| ff_hot               | 0.215 LSB          | 0.052 LSB         |
+| ff, 1.08 V, 85 C     | 0.461 LSB          | 0.042 LSB         |
+| ff_cold_rhigh        | 0.086 LSB          | 0.077 LSB         |
+| ss_hot_rlow          | 0.134 LSB          | 0.013 LSB         |
+| ff, 1.08 V, 27 C     | 0.253 LSB          | 0.025 LSB         |
+
+Over 30 samples at ff, 1.08 V, 85 C the whole core now gives 0.406 LSB of DNL (sample 12) and 0.502
+LSB of INL (sample 14), against 0.828 and 0.719 LSB before (`signoff run
+signoff/intra_rung_hot_lv.toml` on the working tree that became commit COMMIT32, 85 CPU minutes).
