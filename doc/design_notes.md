@@ -795,4 +795,15 @@ configuration with the extra corners).
 
 Over 30 samples at ff, 1.08 V, 85 C the whole core now gives 0.406 LSB of DNL (sample 12) and 0.502
 LSB of INL (sample 14), against 0.828 and 0.719 LSB before (`signoff run
-signoff/intra_rung_hot_lv.toml` on the working tree that became commit COMMIT32, 85 CPU minutes).
+signoff/intra_rung_hot_lv.toml` on the circuit of commit 63da38b, 85 CPU minutes).
+
+At the corner of least drop the worst INL over 30 samples went from 1.343 LSB (sample 29) to 1.362
+LSB (sample 5) on the extracted ladder (`signoff run signoff/intra_rung_crossings.toml`, same
+circuit). The new devices move every later mismatch draw, so the dump buffer's offset in each
+sample is a new draw and the two runs are not sample for sample. To compare them on the same draws,
+both circuits were run with a schematic ladder from scratch configurations, the earlier one with
+three inert devices where XLQ, XLM and XLC now stand. Over the 19 samples that completed in both
+runs the worst INL fell from 1.227 to 1.148 LSB (sample 15), the change averaged -0.042 LSB (-0.114
+to +0.054), and the nominal figure fell from 0.234 to 0.120 LSB. In those schematic-ladder runs 12
+and 10 of the 31 dc staircases stopped on a timestep too small at node vref, with the earlier and
+the new circuit alike; every run on the extracted ladder completed.
