@@ -23,9 +23,9 @@ SETTLE_FIRST_NS  = 1000
 SETTLE_PERIOD_NS = 600
 SETTLE_STEPS     = 12
 
-# wake bench: code 128, power-down from 2 us to 7 us, compared for 1.5 us after release
+# wake bench: code 128, power-down from 2 us to 7 us, compared over its 4 us window
 WAKE_PD_NS      = (2000, 7000)
-WAKE_WINDOW_NS  = 1500
+WAKE_WINDOW_NS  = 4000
 WAKE_PERIOD_NS  = 50
 WAKE_SHAPE_NS   = 5
 

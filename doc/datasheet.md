@@ -227,10 +227,10 @@ holds their tests.
 The model bench also prints how far the model's transitions are from the transistors', as figures
 that no row judges. track_25ns_lsb to track_150ns_lsb are the worst differences 25, 50, 100 and
 150 ns after the tx bench's 31 code edges. wake_track_lsb compares the model's release with the
-wake bench's every 50 ns for 1.5 us, and wake_after_lsb does so from the bench's wake time on. The
-release is taken from that same waveform, so the two wake figures check the table and the levels
-rather than a fit. The bench therefore also prints the model's distance from the other start of
-the wake bench, the release from the power-down operating point.
+wake bench's every 50 ns over its 4 us window, and wake_after_lsb does so from the bench's wake
+time on. The release is taken from that same waveform, so the two wake figures check the table
+and the levels rather than a fit. The bench therefore also prints the model's distance from the
+other start of the wake bench, the release from the power-down operating point.
 
 The fitted parameters and the model's figures at each corner are listed below, from model bench
 runs on commit 8faf0eb (`signoff sim signoff/intra_rung.toml model --corner CORNER`).
