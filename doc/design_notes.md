@@ -807,3 +807,28 @@ runs the worst INL fell from 1.227 to 1.148 LSB (sample 15), the change averaged
 to +0.054), and the nominal figure fell from 0.234 to 0.120 LSB. In those schematic-ladder runs 12
 and 10 of the 31 dc staircases stopped on a timestep too small at node vref, with the earlier and
 the new circuit alike; every run on the extracted ladder completed.
+
+The clean-clone CI run of commit 361d596 gives, against the run of 4b61404: DNL 0.098 LSB nominal
+(0.186) and 0.480 LSB over 30 samples at tt (0.569), INL 0.224 (0.271) and 0.713 LSB (0.753),
+settling 217.6 ns at ff_hot (220.1, still open), and DNL and INL over 30 samples at ff, 1.08 V,
+85 C of 0.406 and 0.502 LSB. The wake-up grew from 0.834 to 0.881 us at ss_hot_rlow (power-down
+start) and from 0.692 to 0.845 us over the 8 samples at tt, within the 1.5 us limit; by corner,
+after a short power-down and from the power-down operating point, it is 0.645 and 0.801 us at tt,
+0.582 and 0.698 us at ss_cold, 0.572 and 0.604 us at ss_cold_rlow, 0.802 and 0.881 us at
+ss_hot_rlow, and 0.570 and 0.699 us at ff_hot.
+
+With the planted driver fault (bit 3's outputs swapped) leg 3 and its copy sit on the output line
+at midscale, and the wake bench at ss_cold took 1.64 us. The model bench compared the release only
+over 1.5 us, stopped with an error, and the fault no longer reached sfdr (clean-clone run of
+8f7918e). The comparison now spans the wake bench's 4 us window, and the fault gives 30.6 dBc at
+ss_cold.
+
+Outside CI, `signoff run -j 2` of signoff/outside_ci/mismatch_corners.toml limited to ss_cold and
+ss_cold_rlow gave, over the 30 samples at ss_cold, 0.642 LSB of DNL (sample 12) and 1.061 LSB of
+INL (sample 5). Sample 5's lines stand 0.44 mV apart, the dump buffer's own offset, which is also
+the cause of the least-drop INL over mismatch. The run was stopped before ss_cold_rlow's samples
+completed, and ss_hot_rlow and ff_hot were not run over mismatch.
+
+The 30 samples at ff, 1.08 V, 85 C cost 85 CPU minutes on the machine of that run, where a dc run
+at tt takes 134 s against about 55 s on the machine of earlier CI runs. The whole clean-clone run
+took 484 CPU minutes there, and the CPU time stays open in signoff/pending.
