@@ -88,6 +88,11 @@ def rect(layer, x1, y1, x2, y2):
                                      um(max(x1, x2)), um(max(y1, y2))))
 
 
+def snap(value):
+    """Nearest point of the kit's 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
 def cuts(layer, x1, y1, x2, y2, size=0.19, space=0.22, inset=0.06):
     """Fill a rectangle with a centred cut array and return the count."""
     x1, x2 = min(x1, x2) + inset, max(x1, x2) - inset
@@ -98,8 +103,8 @@ def cuts(layer, x1, y1, x2, y2, size=0.19, space=0.22, inset=0.06):
     if columns > 3 and rows > 3 and space < 0.29:
         return cuts(layer, x1 - inset, y1 - inset, x2 + inset, y2 + inset,
                     size, 0.29, inset)
-    x0 = round(((x1 + x2) / 2 - (columns * pitch - space) / 2) / 0.005) * 0.005
-    y0 = round(((y1 + y2) / 2 - (rows * pitch - space) / 2) / 0.005) * 0.005
+    x0 = snap((x1 + x2) / 2 - (columns * pitch - space) / 2)
+    y0 = snap((y1 + y2) / 2 - (rows * pitch - space) / 2)
     for i in range(columns):
         for j in range(rows):
             rect(layer, x0 + i * pitch, y0 + j * pitch,
@@ -145,7 +150,7 @@ def flat_device(cell, x, width):
          inset=0.0)
     rect(METAL[1], x + 0.07, Y_COPY_TOP - w, x + 0.29, Y_COPY_TOP + 1.5)
     drain = x + 8.53
-    middle = round((Y_COPY_TOP - max(w, 0.5) / 2) / 0.005) * 0.005
+    middle = snap(Y_COPY_TOP - max(w, 0.5) / 2)
     rect(METAL[1], drain - 0.21, Y_COPY_TOP - max(w, 0.5), drain + 0.21, Y_COPY_TOP)
     return drain, middle
 
