@@ -2,12 +2,13 @@
 * front.inc   bench supplies, references and solver options
 *------------------------------------------------------------------------------
 * supplies and references
-* vref comes through 1 kOhm and ibias as a Norton source with 1 MOhm and 1 pF.
+* vref comes through 1 kOhm and ibias as a Norton source with 20 MOhm and 1 pF,
+* which leaves 9.98 uA of the 10 uA in the pin.
 Vdd   vdd  0  {vdd}
 Vref  vrs  0  0.6
 Rref  vrs  vref  1k
 Ib    0    ibias  10u
-Rib   ibias 0  1meg
+Rib   ibias 0  20meg
 Cib   ibias 0  1p
 
 * solver

@@ -15,7 +15,7 @@ Vdd   vdd  0  {vdd}
 Vref  vrs  0  dc 0.6  ac 1
 Rref  vrs  vref  1k
 Ib    0    ibias  10u
-Rib   ibias 0  1meg
+Rib   ibias 0  20meg
 Cib   ibias 0  1p
 
 * control pins

@@ -12,7 +12,7 @@ Vref  vrs  0  0.6
 Rref  vrs  vrm  1k
 Vrm   vrm  vref  0
 Ib    0    ibn  pwl(0 10u  6u 10u  6.001u 0)
-Rib   ibn  0  1meg
+Rib   ibn  0  20meg
 Cib   ibn  0  1p
 Vim   ibn  ibias  0
 

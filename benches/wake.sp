@@ -17,7 +17,7 @@ Vdd   vdd  0  {vdd}
 Vref  vrs  0  0.6
 Rref  vrs  vref  1k
 Ib    0    ibias  pwl(0 {(1-pod)*10u}  2u {(1-pod)*10u}  2.001u 0  7u 0  7.001u 10u)
-Rib   ibias 0  1meg
+Rib   ibias 0  20meg
 Cib   ibias 0  1p
 
 * control pins
