@@ -277,7 +277,7 @@ findings below were fixed or, where the fix failed, left open in signoff/pending
        mirror's diode voltage.
      - high
      - Form B freed the sink (80 uA, 566 uA in all at tt); its trade came back as the wake-up
-       (design note 27). The built buffer keeps 596 uA at tt, under 1 % of margin.
+       (design note 27). The built buffer stays; the core draws 578.6 uA at tt (design note 33).
      - active_current
    * - R27
      - model_match reads both sides where they have settled, so a model with no time constant
@@ -375,8 +375,8 @@ failed, left open in signoff/pending.
      - The supply budget did not close with a larger precise tail.
      - medium
      - The held-trim buffer drew 572.4 uA at tt (20 uA precise tail, 30 uA fast line pair, 6 uA
-       trim pair, 80 uA sink and source). The five-transistor buffer stays at 596.3 uA. Open.
-     - active_current, pending
+       trim pair, 80 uA sink and source). The five-transistor buffer stays (R44). Open.
+     - active_current
    * - R41
      - The model's single time constant from the full-scale rise missed mid-code steps by up to
        35 LSB, and 0.94 LSB after the wake time.
@@ -400,6 +400,11 @@ failed, left open in signoff/pending.
      - high
      - Replica held on the dump line; series links matched to the rungs' wire. 0.41 LSB.
      - dnl_hot_lv_mismatch, design note 32
+   * - R44
+     - The benches fed ibias 9.53 uA through 1 MOhm; at 10 uA the core drew 620 uA at tt.
+     - medium
+     - 20 MOhm shunt in every bench; I-V second stage 200 uA. 578.6 uA.
+     - active_current, design note 33
 
 6. Changes found in design
 ==========================

@@ -29,9 +29,9 @@ XM2   x     vtap35  tail  tail  sg13_lv_pmos  w=10u  l=0.5u  m=16
 XM3   x1    x1      vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=2
 XM4   x     x1      vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=2
 
-* second stage, 240 uA
-XM6   out   x     vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=12
-XM7   out   pl    vdd   vdd   sg13_lv_pmos  w=8u   l=2u    m=24
+* second stage, 200 uA
+XM6   out   x     vss   vss   sg13_lv_nmos  w=10u  l=0.5u  m=10
+XM7   out   pl    vdd   vdd   sg13_lv_pmos  w=8u   l=2u    m=20
 
 * Miller compensation
 XRZ   x     cz    vss   rppd      w=2u   l=30u

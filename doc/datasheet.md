@@ -474,11 +474,12 @@ The figures below come from `.ci/run` on a clean clone of commit 361d596 (2026-1
 
 The open rows stand in signoff/pending with their reasons, and the design notes keep each attempt.
 The dump loop crosses over near 2 MHz, held there by its OTA's mirror, so the steps to low codes
-keep a slow tail and settling is 220 ns at ff_hot, and the OTA's random offset (0.121 mV sigma, the
-cell alone) leaves the least-drop INL over 30 samples at 1.34 LSB. Two rebuilt dump loops met both
-rows and failed the wake-up, and are not in the design (design note 27). At the range crossings
-outside CI (doc/crossings.md, commit 680f1c8) settling at ff, 85 C, 1.32 V with wcs rppd is 242 ns,
-the one miss there. The active current keeps under 1 % of margin at tt. The stretch row
+keep a slow tail and settling misses at ff_hot, and the OTA's random offset (0.121 mV sigma, the
+cell alone) leaves the least-drop INL over 30 samples above 1 LSB; the table above gives both
+figures. Two rebuilt dump loops met both rows and failed the wake-up, and are not in the design
+(design note 27). At the range crossings outside CI (doc/crossings.md, commit 680f1c8) settling at
+ff, 85 C, 1.32 V with wcs rppd is 242 ns, the one miss there. The active current keeps 3.6 % of
+margin at tt with 10 uA into the ibias pin (design note 33). The stretch row
 wake_stretch misses; stretch rows gate nothing, and no attempt on it is recorded.
 
 The dump buffer departs from the specification's wording, a five-transistor OTA driving a PMOS

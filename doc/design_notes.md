@@ -832,3 +832,35 @@ completed, and ss_hot_rlow and ff_hot were not run over mismatch.
 The 30 samples at ff, 1.08 V, 85 C cost 85 CPU minutes on the machine of that run, where a dc run
 at tt takes 134 s against about 55 s on the machine of earlier CI runs. The whole clean-clone run
 took 484 CPU minutes there, and the CPU time stays open in signoff/pending.
+
+## 33. Active current at the full 10 uA bias
+
+The benches fed the ibias pin 10 uA through a 1 MOhm shunt, which took 0.47 uA at the pin's
+0.47 V, so every mirror in the core ran at 9.53 uA and the supply bench gave 596.3 uA at tt. With
+a 20 MOhm shunt the pin gets 9.98 uA, and the same bench gave 620.05 uA, against 600 uA (the supply
+bench at tt on commit a316501).
+
+Every block's current is a copy of the pin's, so the fix takes current out of a block rather than
+the bias. The I-V converter's second stage was the largest single draw, 240 uA of PMOS source
+against its nMOS sink. It drives out with 2 pF, the 1.49 pF feedback capacitor and the Miller
+capacitor, and 200 uA still slews them at more than 50 V/us, so it now has twenty PMOS and ten nMOS
+units in place of 24 and 12. Both devices keep their current density, so the sink's gate still
+sits at the first stage's mirror voltage. The dump buffer's source was left alone: its sink's gate
+must sit at the OTA mirror's diode voltage, where 1 mV of difference is 0.01 mV of line offset and
+0.035 LSB of the least-drop INL.
+
+`signoff sim` of each bench with the change, at 10 uA:
+
+| Row | Before (10 uA feed) | After | Corner |
+|---|---|---|---|
+| active_current | 620.05 uA | 578.62 uA | tt |
+| iv_phase_margin | 64.84 deg | 63.25 deg | ff_hot |
+| iv_phase_margin | 79.85 deg | 78.08 deg | ss_cold |
+| settling | 213.3 ns | 212.1 ns | ff_hot |
+| settling | | 192.1 / 168.5 / 157.9 / 125.4 ns | tt / ss_cold / ss_cold_rlow / ss_hot_rlow |
+| wake | | 0.805 / 0.674 / 0.591 / 0.869 / 0.688 us | tt / ss_cold / ss_cold_rlow / ss_hot_rlow / ff_hot |
+| inl_least_drop_mismatch | 1.362 LSB (9.53 uA feed, CI of 361d596) | 1.347 LSB, sample 5 | ff_cold_rhigh |
+
+The I-V loop's margin at tt, ss_cold_rlow and ss_hot_rlow is 70.8, 74.0 and 68.8 degrees after
+the change. Settling and the least-drop INL over mismatch are listed misses, and neither grew. The
+figures of the whole sign-off are those of the results table.
