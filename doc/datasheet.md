@@ -93,9 +93,13 @@ in the sleep figure.
 While test is high the test bus is connected to out and the controller overrides the code. It shows
 code 0, then steps on each rising tclk edge through 1, 2, 4 to 128 and 255, where it holds. test low
 clears the step counter at once. Its release is not synchronised: test must rise while tclk is low,
-at least 20 ns before the next rising tclk edge, and the first such edge shows code 1. A 2 kOhm
-resistor in the bus path isolates the 10 pF load from out; the tester grades each bit against the
-bus's own code-0 and code-255 levels.
+at least 20 ns before the next rising tclk edge, and the first such edge shows code 1. Code 0 is
+read on tbus before that first edge, and on entry the bus and its 10 pF charge from ground through
+the 2 kOhm isolation resistor, so 20 ns after test rises the bus is still far below its code-0
+level. To read code 0, tclk stays low after test rises for at least as long as in the project's tx
+bench, which holds tclk low, raises test 240 ns before the first rising edge and reads code 0 on
+tbus 230 ns after test rises. The 2 kOhm resistor isolates the 10 pF load from out; the tester
+grades each bit against the bus's own code-0 and code-255 levels.
 
 ## 4. Blocks
 
@@ -329,7 +333,7 @@ below.
 |---------------|-------------------------------------|---------------------------------------------------------|
 | tclk          | 250 ns period, 0.2 ns setup uncertainty | tester clock, whose jitter moves only the next edge    |
 | code_in[7:0]  | 0 to 25 ns after the rising edge    | the code source updates early in each 4 MS/s period     |
-| test          | 0 to 105 ns after the falling edge  | the tester moves test while tclk is low, at least 20 ns before the next rising edge |
+| test          | 0 to 105 ns after the falling edge  | the tester moves test while tclk is low, at least 20 ns before the next rising edge; to read code 0 it holds tclk low for 240 ns after test rises (section 3.3) |
 | tben, code_out[7:0] | due 50 ns after the rising edge, 20 fF load | the core needs 200 ns of settling before the next code, and each output feeds one sg13g2_buf_2 over its wire |
 | all inputs    | driven by an sg13g2_buf_2           | assumed drive of each source                            |
 
