@@ -200,7 +200,9 @@ def wake(runs, doc):
     plt = pyplot()
     folder = run_folder(runs, "wake", "tt")
     times, vout = read_columns(folder / "wake_out.txt", 2)
-    wake_us = read_figures(folder / "run.log", ["wake_us"])["wake_us"]
+    # wake_out.txt is the start after a short power-down; wake_us is the worse
+    # of both starts, so the marker takes this start's own figure
+    wake_us = read_figures(folder / "run.log", ["wake_short_us"])["wake_short_us"]
 
     # midscale before power-down, as the bench reads it
     lsb = WAKE_LSB_V
@@ -210,7 +212,7 @@ def wake(runs, doc):
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     left.plot(micro, vout, color="C0")
     left.axvspan(2.0, 7.0, color="0.85", label="pd high")
-    left.set(xlabel="time (us)", ylabel="out (V)", title="code 128, power-down and release, tt",
+    left.set(xlabel="time (us)", ylabel="out (V)", title="code 128, short power-down and release, tt",
              xlim=(0, 11))
     left.legend(loc="upper right", fontsize=6.5)
     after = [(time, value) for time, value in zip(micro, vout) if 6.9 < time < 11]

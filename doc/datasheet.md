@@ -119,9 +119,8 @@ The cells are listed below, each in spice/.
 ## 5. Typical performance
 
 The figures in this section are typical, at tt (1.2 V, 27 C) unless a corner is named, and come
-from `make plots` on commit 680f1c8, before the leakage replica moved to the dump line and the
-series links gained their serpentines (design note 32); `make plots` has not run since, and the
-figures of section 10 are the current circuit's. That target runs the benches through
+from `make plots` on commit 57912c4 (the circuit and benches of commit 2f3091f, with 10 uA into the
+ibias pin). That target runs the benches through
 signoff/outside_ci/datasheet.toml (the sign-off corners by the same names, with no rows) and the
 model bench through the sign-off configuration, and scripts/plots.py draws each PNG with a caption
 line naming its bench, corners and commit.
@@ -129,19 +128,21 @@ line naming its bench, corners and commit.
 ### 5.1 Static transfer
 
 The transfer, INL and DNL below come from the dc bench at tt, ss_cold and ff_hot. INL is worst at
-ss_cold (-0.271 LSB) and DNL at ff_hot (-0.186 LSB); at tt they are -0.101 and -0.146 LSB. The dc
+ss_cold (-0.220 LSB) and DNL at ff_hot (+0.057 LSB); at tt they are -0.043 and -0.017 LSB. The dc
 bench holds the real switch drivers and walks the codes as a transient staircase (section 8).
 
 ![Transfer, INL and DNL](transfer.png)
 
 ### 5.2 Step and wake-up
 
-The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 146.7 ns after the
-code edge, and the step back to 0 takes 194.7 ns. The wake bench's output is within 0.5 LSB of
-midscale 0.67 us after pd is released. At midscale one leakage copy is on the output line. At
+The settle bench's step from code 0 to 255 enters the 0.5 LSB band for good 148.7 ns after the
+code edge, and the step back to 0 takes 192.1 ns. The wake bench's output is within 0.5 LSB of
+midscale 0.62 us after pd is released from a short power-down (shown) and 0.80 us after release
+from the power-down operating point. At midscale one leakage copy is on the output line. At
 code 255, where all eight are, a copy of the wake bench run on the schematic at tt reaches 0.5 LSB
 1.53 us after a short power-down and 2.20 us from the power-down operating point, while the
-copies' bias settles (design note 32; not a sign-off row).
+copies' bias settles (design note 32, before the I-V change of design note 33 and with 9.53 uA
+into the ibias pin; not a sign-off row).
 
 ![Full-scale step](step.png)
 
@@ -160,8 +161,8 @@ and the integral from 1 kHz to 2 MHz at tt.
 | Code | Density at 100 kHz | Integral, 1 kHz to 2 MHz | Integral in LSB |
 |------|--------------------|--------------------------|-----------------|
 | 0    | 34 nV/sqrt(Hz)     | 46 uV rms                | 0.024 LSB       |
-| 128  | 142 nV/sqrt(Hz)    | 167 uV rms               | 0.085 LSB       |
-| 255  | 272 nV/sqrt(Hz)    | 317 uV rms               | 0.162 LSB       |
+| 128  | 141 nV/sqrt(Hz)    | 166 uV rms               | 0.085 LSB       |
+| 255  | 272 nV/sqrt(Hz)    | 316 uV rms               | 0.161 LSB       |
 
 The noise grows with the code because the ladder passes the V-I converter's current noise to the
 output in proportion to the code, with a gain of up to R_f / R_vi = 5 on the 0.1 V tap. At codes
