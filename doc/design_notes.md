@@ -864,3 +864,12 @@ must sit at the OTA mirror's diode voltage, where 1 mV of difference is 0.01 mV 
 The I-V loop's margin at tt, ss_cold_rlow and ss_hot_rlow is 70.8, 74.0 and 68.8 degrees after
 the change. Settling and the least-drop INL over mismatch are listed misses, and neither grew. The
 figures of the whole sign-off are those of the results table.
+
+The clean-clone CI run of commit f2e9094 gives every row at 10 uA (the results table). Against the
+run of 361d596 at 9.53 uA, convert grew from 0.492 to 0.581 LSB at tt, still under 1.5 LSB; it is
+the tester sequence's figure. Two runs of the tx bench at tt outside CI, with the ten bus readings
+printed, placed the growth in the code-0 reading, taken 230 ns after test rises while the bus
+charges from out through the 2 kOhm resistor: against the line through the code-0 and code-255
+readings the others lie 0.57 to 0.58 LSB low at codes 1 to 16 with the 200 uA stage, and 0.45 to
+0.46 LSB low with the 240 uA stage at 10 uA (test_lsb 0.581 and 0.461, normal updates 0.133 and
+0.151 LSB).
