@@ -168,8 +168,9 @@ The noise grows with the code because the ladder passes the V-I converter's curr
 output in proportion to the code, with a gain of up to R_f / R_vi = 5 on the 0.1 V tap. At codes
 128 and 255 most of the density at 100 kHz comes from the V-I converter's op-amp and the two
 divider segments below the 0.1 V tap, and at code 0 from the I-V converter's op-amp and the
-segments above the 0.35 V tap (ngspice's per-device noise summary at 100 kHz, run on the same
-netlist outside the bench). The density peaks near 7 MHz, above the band.
+segments above the 0.35 V tap (ngspice's per-device noise summary at 100 kHz, run outside the
+bench on the netlist of commit 4c3cd8a; it has not been run on today's circuit). The density peaks
+near 7 MHz, above the band.
 
 The kit's rppd resistor (an r3_cmc device) makes noise in .noise. The bench checks one 38 um
 divider segment alone with no current: 9.83 kOhm and 12.77 nV/sqrt(Hz) at 100 kHz, which equals

@@ -843,9 +843,10 @@ bench at tt on commit a316501).
 Every block's current is a copy of the pin's, so the fix takes current out of a block rather than
 the bias. The I-V converter's second stage was the largest single draw, 240 uA of PMOS source
 against its nMOS sink. It drives out with 2 pF, the 1.49 pF feedback capacitor and the Miller
-capacitor, and 200 uA still slews them at more than 50 V/us, so it now has twenty PMOS and ten nMOS
-units in place of 24 and 12. Both devices keep their current density, so the sink's gate still
-sits at the first stage's mirror voltage. The dump buffer's source was left alone: its sink's gate
+capacitor, about 3.8 pF in all; with 40 uA of full scale in the feedback resistor, 200 uA leaves
+160 uA, about 40 V/us, or 12 ns for the 0.5 V step (a hand estimate), so it now has twenty PMOS
+and ten nMOS units in place of 24 and 12. Both devices keep their current density, so the sink's
+gate still sits at the first stage's mirror voltage. The dump buffer's source was left alone: its sink's gate
 must sit at the OTA mirror's diode voltage, where 1 mV of difference is 0.01 mV of line offset and
 0.035 LSB of the least-drop INL.
 
