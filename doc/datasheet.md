@@ -483,10 +483,16 @@ The dump loop crosses over near 2 MHz, held there by its OTA's mirror, so the st
 keep a slow tail and settling misses at ff_hot, and the OTA's random offset (0.121 mV sigma, the
 cell alone) leaves the least-drop INL over 30 samples above 1 LSB; the table above gives both
 figures. Two rebuilt dump loops met both rows and failed the wake-up, and are not in the design
-(design note 27). At the range crossings outside CI (doc/crossings.md, commit 680f1c8) settling at
-ff, 85 C, 1.32 V with wcs rppd is 242 ns, the one miss there. The active current keeps 3.6 % of
-margin at tt with 10 uA into the ibias pin (design note 33). The stretch row
-wake_stretch misses; stretch rows gate nothing, and no attempt on it is recorded.
+(design note 27). The same offset takes INL over 30 samples above 1 LSB at the cold corners as
+well, though the inl_mismatch row, sampled at tt only, is met: 1.061 LSB at ss_cold (sample 5,
+lines 0.44 mV apart; `signoff run` of the outside-CI mismatch-corners configuration, on the circuit
+before design note 33) and 1.431 LSB at ss, 1.32 V, -40 C with wcs passives (sample 5, lines
+0.418 mV apart, the other 29 samples at most 0.992 LSB; `signoff sim` of the crossings
+configuration's dc bench over 30 samples at ss_cold_hv, outside CI, on commit 94fc69e). Both stand
+in signoff/pending. At the range crossings outside CI (doc/crossings.md, commit 680f1c8) settling
+at ff, 85 C, 1.32 V with wcs rppd is 242 ns, the one miss in that table. The active current keeps
+3.6 % of margin at tt with 10 uA into the ibias pin (design note 33). The stretch row wake_stretch
+misses; stretch rows gate nothing, and no attempt on it is recorded.
 
 The dump buffer departs from the specification's wording, a five-transistor OTA driving a PMOS
 source device: the OTA drives an nMOS sink against a fixed PMOS source, for the reason given in
